@@ -1,0 +1,61 @@
+# Telemetry delta-sigma ADC on IHP SG13G2
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= ihp-sg13g2
+export PDK_ROOT PDK
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG := signoff/dsadc.toml
+
+.PHONY: all netlists clean
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+# xschem runs started together can exit without a netlist unless undo stays in memory
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/xschem $< >/dev/null
+	@test -s $@
+
+clean:
+	rm -rf build
+
+# logic inside ngspice: d_cosim runs the compiled Icarus image
+LOGIC := build/logic/testmode_tester.vvp
+
+.PHONY: logic unit-tests signoff test convert
+
+logic: $(LOGIC)
+
+$(LOGIC): rtl/dsadc_ctrl.sv benches/testmode_tester.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ benches/testmode_tester.sv rtl/dsadc_ctrl.sv
+
+unit-tests:
+	tclsh tests/all.tcl
+
+# every configuration, whole; signoff/pending lists what is not met yet
+signoff: netlists logic
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; sed 's/^/  /' signoff/pending; exit $$status
+
+test: unit-tests signoff
+
+# one DC conversion with the whole modulator at the typical corner
+VIN ?= 0.1
+convert: netlists logic
+	signoff sim $(CONFIG) mod_dc --corner typical --at vin_fs=$(VIN)
+
+# test-mode readings of the logic around the model, many draws
+logic-sim:
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/tb_testmode.vvp tb/tb_testmode.sv model/dsadc_model.sv rtl/dsadc_ctrl.sv
+	vvp -n build/logic/tb_testmode.vvp

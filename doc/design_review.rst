@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan was reviewed twice before circuits were drawn. Both reviews worked
+cases through the plan by hand and in small loop scripts, without circuit
+simulation. The plan was changed for every finding below, and no limit of the
+specification was eased. The last column names the test or run
+that must show the fix, or says that it is still to come.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Chopping every 16 half-periods demodulates shaped quantisation noise
+       into the reading (3 % of a unit rms); a table filled from it gives
+       35 to 51 dB SNDR.
+     - blocks testmode_reading, sndr
+     - One chop per reading: two states of 16 settling and 128 accumulated
+       half-periods, each under its own triangular window; 2 or 4 chop
+       states by register.
+     - ``make logic-sim`` (logic around the model, 200 draws: 0.063 % rms,
+       0.167 % worst); the testmode bench on transistors
+   * - DR2
+     - Forcing only integrator 1's DAC lets b2 and b3 follow the ignored
+       comparators and adds up to 1.6 % to a reading.
+     - blocks testmode_reading
+     - The unit select sits in the comparator cell, in front of all three
+       DAC branches.
+     - testmode bench; a check of all three branches' drive against the
+       forced pattern is still to come
+   * - DR3
+     - A charge bench that integrates one transfer from VREFP sees one of the
+       unit's two capacitors and reference-side parasitics.
+     - risks testmode_reading
+     - The charge bench integrates the current through the virtual-ground
+       switches over two consecutive transfers, in the reading's netlist.
+     - testmode bench
+   * - DR4
+     - OTA1 that keeps 60 dB at rest but drops to 40 dB at ±0.21 V per side
+       reads 0.68 % FS low at 0.8 FS.
+     - risks dc_tracking, model_agreement
+     - OTA1 swings ±0.25 V per side at 1.08 V; ota_dc prints the gain at rest
+       and at ±0.21 V per side and holds the worse to the row.
+     - ota_dc; mod_dc at 0.8 FS
+   * - DR5
+     - Cs1 drawn as one plate against 7 x 7 µm DAC units reads up to 0.97 %
+       FS high from the MIM perimeter term.
+     - risks dc_tracking
+     - Each Cs1 is six units identical to the DAC's, in the same array.
+     - mod_dc; the layout check that input and DAC units are one device is
+       still to come with the drawn array
+   * - DR6
+     - Signal charge arriving before the DAC's sends OTA2 past its range.
+     - risks int1_settling, dc_tracking
+     - Decision and unit select finish inside the gap; every plate-a switch
+       of the four branches closes on one late-phase edge after the DAC is
+       valid (see also R2-2).
+     - int1_settle; a clkgen bench printing the gap and the select's arrival
+       is still to come
+   * - DR7
+     - Comparator signal pairs at OTA2's VCMO and threshold pairs at 0.600 V
+       scale the thresholds by about 20 % at slow and cold.
+     - risks sndr
+     - OTA2's output common mode is the ladder's centre tap within 5 mV.
+     - comp_offset at VMID plus 5 mV; the threshold bench feeding the model
+       is still to come
+   * - DR8
+     - Q1 and Q2 changing on opposite clock edges break the logic's hold.
+     - risks testmode_reading
+     - Retiming latches make both codes change after the falling edge.
+     - quantizer timing in the comparator's own runs; logic_flow input
+       delays still to come
+   * - DR9
+     - testmode and mod_dc run past signoff's default 30 minutes; mod_dc
+       after 16 half-periods from an unknown charge is off by 1.15 % FS.
+     - costs time, risks dc_tracking
+     - minutes = 45 and 20; mod_dc starts from .ic and runs 32 + 64
+       half-periods.
+     - CI wall time and cost per half-period in the README
+   * - DR10
+     - OTA1 budgeted 150 MHz into 1.2 pF settles in 18.5 to 20 ns at slow,
+       125 C with the real feedback factor.
+     - risks int1_settling
+     - OTA1 gm of at least 1.4 mS at slow and 125 C, about 0.65 mA.
+     - int1_settle at slow, -40 C and 125 C
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - The floating branches never touch VCMX, so nothing sets OTA1's input
+       common mode. From discharged capacitors the summing nodes sit near
+       0.5 V and starve the pMOS pair at 1.08 V and -40 C; mod_dc hides this
+       by starting from .ic.
+     - blocks start-up
+     - A 150 fF switched capacitor per summing node, connected in phase 1 and
+       reset to VCMX in phase 2, pulls the common mode to VCMX. The
+       differential charge it moves is set by the virtual-ground error only.
+     - a start-up run of integrator 1 from zero supply without .ic at every
+       corner is still to come (listed in signoff/pending)
+   * - R2-2
+     - Stepping the reference plates in the gap with the virtual-ground
+       switches open kicks a floating plate to about -0.3 V and turns on the
+       off switches (0.9 % of a unit's charge at fast and 125 C).
+     - risks dc_tracking, sndr
+     - Plates a switch only on the late phases: a plate connects after its
+       plate b already sits on a summing node, and disconnects after it has
+       left. The code changes only while every late phase is low, so a
+       floating plate never moves.
+     - int1_settle and mod_dc; the leakage case at fast and 125 C is not
+       simulated on its own yet
+   * - R2-3
+     - In test mode the resonator can balance a unit error of 0.5 %, so the
+       free codes never show it and a reading of unit 3 against unit 4 is 0.
+     - blocks testmode_reading
+     - The resonator is dropped (see R2-4), so the case was not simulated.
+       The testmode bench reads unit 3 against unit 4 (indices 2 and 3), the
+       pair with the widest threshold gap.
+     - testmode bench
+   * - R2-4
+     - With g = 0.0025 the resonator alone makes the mean code 1.04 % FS low
+       at 0.8 FS, and OTA1's finite gain adds 0.21 %.
+     - blocks dc_tracking
+     - The resonator is dropped. Without it the quantisation noise is 66.6 dB
+       at -3 dBFS and the noise budget totals about 64.8 dB against 62 dB.
+       A loop script of the plan's equations (4000 half-periods, ideal blocks)
+       gave -1.04 % FS at 0.8 FS with the resonator and 0.00 % FS without.
+     - mod_dc at 0.8 FS; the model's SNDR row, still to come

@@ -1,0 +1,13 @@
+* First integrator: bilinear input, fully floating bilinear DAC, OTA1 with SC CMFB
+
+.subckt integrator1 INP INN VCMI X1P X1N VREFP VREFN VCMX VCMO VBP VBPC VBNC VBN
++ D0 D1 D2 D3 D4 D5 P1 P2 P1E P2E P1H P2H TSH TSHB VDD VSS
+
+xsampler INP INN VCMI IA IB P1H P2H TSH TSHB VSS sampler
+
+xdac IA IB S1P S1N X1P X1N VREFP VREFN VCMX D0 D1 D2 D3 D4 D5 P1 P2 P1E P2E VDD VSS dac_array
+
+xota S1P S1N X1P X1N CMC VBP VBPC VBNC VDD VSS ota
+xcmfb X1P X1N CMC VCMO VBN P1H P2H VDD VSS cmfb
+
+.ends integrator1
