@@ -51,8 +51,18 @@ cq23 q23 0 5f
 cq24 q24 0 5f
 cq25 q25 0 5f
 
-* no differential charge at the start
-.ic v(xdut.x1p)=0.5 v(xdut.x1n)=0.5 v(xdut.out2p)=0.6 v(xdut.out2n)=0.6
+* no differential charge at the start; the shunts give sampler2's shorted
+* plate pair a DC path, so that the operating point converges
+.option rshunt=1e12
+
+* KLU and reltol 1e-3 cut the whole modulator's cost per half-period by three;
+* the charge-balance error this leaves is far below the rows' limits
+.option klu reltol=1e-3
+.ic v(xdut.x1p)={0.54 * vdd} v(xdut.x1n)={0.54 * vdd} v(xdut.out2p)=0.6 v(xdut.out2n)=0.6
+.ic v(xdut.xint1.s1p)={0.25 * vdd} v(xdut.xint1.s1n)={0.25 * vdd}
+.ic v(xdut.xint2.s2p)={0.25 * vdd} v(xdut.xint2.s2n)={0.25 * vdd}
+* the CMFB's control nodes have no DC path
+.ic v(xdut.xint1.cmc)=0.36 v(xdut.xint2.cmc)=0.36
 
 .save v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5) i(vdd) i(vddh)
 .tran 25n {nhalf * tclk / 2 + 12.5n}

@@ -1,0 +1,102 @@
+int1_settle: first integrator settling after the largest step of the loop
+.include spice/integrator1.spice
+
+.csparam vsup={vdd}
+
+* operating levels for the initial conditions, replaced by the bias cell's own after the first operating point
+.param vcmo_start=0.6 vbn_start=0.5 vcmx_start=0.3
+
+* supplies, shared references and bias
+vdd vdd 0 {vdd}
+vrp vrp_src 0 0.9
+rrp vrp_src vrefp 20
+crp vrefp 0 100p
+vrn vrn_src 0 0.3
+rrn vrn_src vrefn 20
+crn vrefn 0 100p
+vcm vcm_src 0 0.6
+rcm vcm_src vcmi 20
+ccm vcmi 0 100p
+xbias vdd 0 vbp vbpc vbnc vbn vcmx vcmo bias
+
+* input held at -0.8 FS through the source's 1 kohm
+vinp inp_src 0 0.36
+vinn inn_src 0 0.84
+rinp inp_src inp 1k
+rinn inn_src inn 1k
+
+* Phases. The run starts inside phase 1 of half-period 0, so that every plate b sits on a summing node
+* at the operating point. Phase 1 of half-period 10 is held for 100 ns to give the final value.
+vp1e p1e_src 0 pulse({vdd} 0 24n 0.2n 0.2n 26.8n 50n 5)
+rp1e p1e_src p1e 50
+vp2e p2e_src 0 pulse(0 {vdd} 26n 0.2n 0.2n 22.8n 50n 5)
+rp2e p2e_src p2e 50
+vp1 p1_src 0 pulse({vdd} 0 24.3n 0.2n 0.2n 26.8n 50n 5)
+rp1 p1_src p1 50
+vp2 p2_src 0 pulse(0 {vdd} 26.3n 0.2n 0.2n 22.8n 50n 5)
+rp2 p2_src p2 50
+vp1h p1h_src 0 pulse({vddh} 0 24.3n 0.2n 0.2n 26.8n 50n 5)
+rp1h p1h_src p1h 50
+vp2h p2h_src 0 pulse(0 {vddh} 26.3n 0.2n 0.2n 22.8n 50n 5)
+rp2h p2h_src p2h 50
+
+* normal mode
+vtsh tsh_src 0 0
+rtsh tsh_src tsh 50
+vtshb tshb_src 0 {vddh}
+rtshb tshb_src tshb 50
+
+* Code 0 while X1 climbs by 0.04 V a transfer, then code 6 from the gap before half-period 9.
+* The transfer of half-period 10 then carries -0.8 FS of input and a full DAC on both sides (-0.6 FS at X1).
+vd d_src 0 pulse(0 {vdd} 225n 0.2n 0.2n 1u 2u 1)
+rd0 d_src d0 50
+rd1 d_src d1 50
+rd2 d_src d2 50
+rd3 d_src d3 50
+rd4 d_src d4 50
+rd5 d_src d5 50
+
+xint1 inp inn vcmi x1p x1n vrefp vrefn vcmx vcmo vbp vbpc vbnc vbn
++ d0 d1 d2 d3 d4 d5 p1 p2 p1e p2e p1h p2h tsh tshb vdd 0 integrator1
+
+* next stage: the second integrator's sampler, its summing nodes at the OTA's input level
+xload x1p x1n vcmx vcmx vcmx p1h p2h p1e p2e 0 sampler2
+
+* The load's transferring set keeps its plates a shorted and floating, which no operating point solves without shunts.
+.option rshunt=1e12
+
+* The summing nodes' common mode follows X1's through Cint1 and heals by only 4 % a period,
+* so the run starts from the bias cell's levels.
+.ic v(x1p)={vcmo_start} v(x1n)={vcmo_start} v(xint1.cmc)={vbn_start}
+.ic v(xint1.s1p)={vcmx_start} v(xint1.s1n)={vcmx_start}
+
+.save v(x1p) v(x1n) v(p1) v(xint1.s1p) v(vcmo) v(vbn) v(vcmx)
+
+.control
+op
+let level = v(vcmo)
+alterparam vcmo_start = $&level
+let level = v(vbn)
+alterparam vbn_start = $&level
+let level = v(vcmx)
+alterparam vcmx_start = $&level
+reset
+tran 0.05n 351n
+
+* step from the gap before the transfer to the end of the held phase
+let xd = v(x1p) - v(x1n)
+let half = vsup / 2
+meas tran t_edge when v(p1)=$&half rise=last
+meas tran x_start find xd at=250.9n
+meas tran x_final find xd at=350.9n
+meas tran s1_cm find v(xint1.s1p) at=250.9n
+meas tran vcmx_level find v(vcmx) at=250.9n
+let band = 1e-3 * abs(x_final - x_start)
+let error = abs(xd - x_final)
+meas tran t_last when error=$&band cross=last
+let settle_ns = (t_last - t_edge) * 1e9
+let step_mv = (x_final - x_start) * 1e3
+echo "step_mv = $&step_mv"
+echo "settle_ns = $&settle_ns"
+.endc
+.end

@@ -1,0 +1,113 @@
+testmode: one test-mode reading of unit 2 against unit 3 and the charge those units move
+.include spice/integrator1.spice
+.include spice/integrator2.spice
+.include spice/quantizer.spice
+.include spice/dsadc.spice
+
+.param tclk=50n
+.csparam vsup={vdd}
+
+* supplies and shared references
+vdd vdd 0 {vdd}
+vddh vddh 0 {vddh}
+vrp vrp_src 0 0.9
+rrp vrp_src vrefp 20
+crp vrefp 0 100p
+vrn vrn_src 0 0.3
+rrn vrn_src vrefn 20
+crn vrefn 0 100p
+vcm vcm_src 0 0.6
+rcm vcm_src vcmi 20
+ccm vcmi 0 100p
+
+* the input stays connected to a mid-scale source; test mode shorts it inside
+vinp inp_src 0 0.66
+vinn inn_src 0 0.54
+rinp inp_src inp 1k
+rinn inn_src inn 1k
+
+vclk clk_src 0 pulse(0 {vdd} 12.4n 0.2n 0.2n {tclk / 2 - 0.2n} {tclk})
+rclk clk_src clk 50
+vrst rst 0 pwl(0 0 100n 0 100.2n {vdd})
+
+xdut inp inn vcmi vrefp vrefn clk ts
++ fe0 fe1 fe2 fe3 fe4 fe5 fv0 fv1 fv2 fv3 fv4 fv5
++ q10 q11 q12 q13 q14 q15 q20 q21 q22 q23 q24 q25 vdd vddh 0 dsadc
+
+* control logic in Icarus; first node of each list is the vector's top bit
+aadc [clk rst q15 q14 q13 q12 q11 q10 q25 q24 q23 q22 q21 q20]
++ [dclk drst dq15 dq14 dq13 dq12 dq11 dq10 dq25 dq24 dq23 dq22 dq21 dq20] tobits
+.model tobits adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
+actl [dclk drst dq15 dq14 dq13 dq12 dq11 dq10 dq25 dq24 dq23 dq22 dq21 dq20]
++ [dts dfe5 dfe4 dfe3 dfe2 dfe1 dfe0 dfv5 dfv4 dfv3 dfv2 dfv1 dfv0 ddone
++ dr15 dr14 dr13 dr12 dr11 dr10 dr9 dr8 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0] null tester
+.model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/testmode_tester.vvp"]
+adac [dts dfe5 dfe4 dfe3 dfe2 dfe1 dfe0 dfv5 dfv4 dfv3 dfv2 dfv1 dfv0 ddone
++ dr15 dr14 dr13 dr12 dr11 dr10 dr9 dr8 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0]
++ [ts fe5 fe4 fe3 fe2 fe1 fe0 fv5 fv4 fv3 fv2 fv1 fv0 done
++ r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0] tovolts
+.model tovolts dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
+
+* no differential charge at the start; the shunts give sampler2's shorted
+* plate pair a DC path, so that the operating point converges
+.option rshunt=1e12
+
+* KLU and reltol 1e-3 cut the whole modulator's cost per half-period by three;
+* the charge-balance error this leaves is far below the rows' limits
+.option klu reltol=1e-3
+.ic v(xdut.x1p)={0.54 * vdd} v(xdut.x1n)={0.54 * vdd} v(xdut.out2p)=0.6 v(xdut.out2n)=0.6
+.ic v(xdut.xint1.s1p)={0.25 * vdd} v(xdut.xint1.s1n)={0.25 * vdd}
+.ic v(xdut.xint2.s2p)={0.25 * vdd} v(xdut.xint2.s2n)={0.25 * vdd}
+* the CMFB's control nodes have no DC path
+.ic v(xdut.xint1.cmc)=0.36 v(xdut.xint2.cmc)=0.36
+
+* channel current of the pair's virtual-ground switches, for the charge bench
+.save @n.xdut.xint1.xdac.xmsap2.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.xmsap2.nsg13_lv_nmos[sdint]
+.save @n.xdut.xint1.xdac.xmsbp2.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.xmsbp2.nsg13_lv_nmos[sdint]
+.save @n.xdut.xint1.xdac.xmsan2.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.xmsan2.nsg13_lv_nmos[sdint]
+.save @n.xdut.xint1.xdac.xmsbn2.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.xmsbn2.nsg13_lv_nmos[sdint]
+.save @n.xdut.xint1.xdac.xmsap3.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.xmsap3.nsg13_lv_nmos[sdint]
+.save @n.xdut.xint1.xdac.xmsbp3.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.xmsbp3.nsg13_lv_nmos[sdint]
+.save @n.xdut.xint1.xdac.xmsan3.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.xmsan3.nsg13_lv_nmos[sdint]
+.save @n.xdut.xint1.xdac.xmsbn3.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.xmsbn3.nsg13_lv_nmos[sdint]
+.save v(clk) v(done) v(r15) v(r14) v(r13) v(r12) v(r11) v(r10) v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0)
+
+.tran 25n 7.7u
+
+.control
+run
+
+* charge of each unit over two transfers in the second chop state, into S1P less into S1N
+let i_unit2 = @n.xdut.xint1.xdac.xmsap2.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsap2.nsg13_lv_nmos[sdint]
+let i_unit2 = i_unit2 + @n.xdut.xint1.xdac.xmsbp2.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsbp2.nsg13_lv_nmos[sdint]
+let i_unit2 = i_unit2 - @n.xdut.xint1.xdac.xmsan2.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsan2.nsg13_lv_nmos[sdint]
+let i_unit2 = i_unit2 - @n.xdut.xint1.xdac.xmsbn2.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsbn2.nsg13_lv_nmos[sdint]
+meas tran q_unit2 integ i_unit2 from=5738.5n to=5788.5n
+let i_unit3 = @n.xdut.xint1.xdac.xmsap3.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsap3.nsg13_lv_nmos[sdint]
+let i_unit3 = i_unit3 + @n.xdut.xint1.xdac.xmsbp3.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsbp3.nsg13_lv_nmos[sdint]
+let i_unit3 = i_unit3 - @n.xdut.xint1.xdac.xmsan3.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsan3.nsg13_lv_nmos[sdint]
+let i_unit3 = i_unit3 - @n.xdut.xint1.xdac.xmsbn3.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsbn3.nsg13_lv_nmos[sdint]
+meas tran q_unit3 integ i_unit3 from=5738.5n to=5788.5n
+echo "$&q_unit2 $&q_unit3" > charge.txt
+
+meas tran done_v find v(done) at=7.69u
+meas tran r15_v find v(r15) at=7.69u
+meas tran r14_v find v(r14) at=7.69u
+meas tran r13_v find v(r13) at=7.69u
+meas tran r12_v find v(r12) at=7.69u
+meas tran r11_v find v(r11) at=7.69u
+meas tran r10_v find v(r10) at=7.69u
+meas tran r9_v find v(r9) at=7.69u
+meas tran r8_v find v(r8) at=7.69u
+meas tran r7_v find v(r7) at=7.69u
+meas tran r6_v find v(r6) at=7.69u
+meas tran r5_v find v(r5) at=7.69u
+meas tran r4_v find v(r4) at=7.69u
+meas tran r3_v find v(r3) at=7.69u
+meas tran r2_v find v(r2) at=7.69u
+meas tran r1_v find v(r1) at=7.69u
+meas tran r0_v find v(r0) at=7.69u
+echo "$&vsup $&done_v $&r15_v $&r14_v $&r13_v $&r12_v $&r11_v $&r10_v $&r9_v $&r8_v" > reading.txt
+echo "$&r7_v $&r6_v $&r5_v $&r4_v $&r3_v $&r2_v $&r1_v $&r0_v" >> reading.txt
+.endc
+.end
