@@ -82,12 +82,12 @@ let i_unit2 = @n.xdut.xint1.xdac.xmsap2.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.
 let i_unit2 = i_unit2 + @n.xdut.xint1.xdac.xmsbp2.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsbp2.nsg13_lv_nmos[sdint]
 let i_unit2 = i_unit2 - @n.xdut.xint1.xdac.xmsan2.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsan2.nsg13_lv_nmos[sdint]
 let i_unit2 = i_unit2 - @n.xdut.xint1.xdac.xmsbn2.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsbn2.nsg13_lv_nmos[sdint]
-meas tran q_unit2 integ i_unit2 from=5738.5n to=5788.5n
+meas tran q_unit2 integ i_unit2 from=5739n to=5789n
 let i_unit3 = @n.xdut.xint1.xdac.xmsap3.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsap3.nsg13_lv_nmos[sdint]
 let i_unit3 = i_unit3 + @n.xdut.xint1.xdac.xmsbp3.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsbp3.nsg13_lv_nmos[sdint]
 let i_unit3 = i_unit3 - @n.xdut.xint1.xdac.xmsan3.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsan3.nsg13_lv_nmos[sdint]
 let i_unit3 = i_unit3 - @n.xdut.xint1.xdac.xmsbn3.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsbn3.nsg13_lv_nmos[sdint]
-meas tran q_unit3 integ i_unit3 from=5738.5n to=5788.5n
+meas tran q_unit3 integ i_unit3 from=5739n to=5789n
 echo "$&q_unit2 $&q_unit3" > charge.txt
 
 meas tran done_v find v(done) at=7.69u

@@ -30,7 +30,7 @@ C {lab_pin.sym} 540 310 0 1 {name=p16 sig_type=std_logic lab=VTG}
 C {lab_pin.sym} 500 340 0 0 {name=p17 sig_type=std_logic lab=VTR}
 C {lab_pin.sym} 540 370 0 1 {name=p18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 340 0 1 {name=p19 sig_type=std_logic lab=VSS}
-T {holds VTR one threshold above VSS} 610 320 0 0 0.2 0.2 {}
+T {holds VTR at its own Vgs} 610 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 340 0 0 {name=M4 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 310 0 1 {name=p20 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} -20 340 0 0 {name=p21 sig_type=std_logic lab=VTG}
@@ -40,7 +40,7 @@ T {passes VTR/R1 into M1} 90 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 580 0 0 {name=R1 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 550 0 1 {name=p24 sig_type=std_logic lab=VTR}
 C {lab_pin.sym} 0 610 0 1 {name=p25 sig_type=std_logic lab=VSS}
-T {0.5u x 50u rppd: about 11 uA, more at ss and in the cold, where the OTA slews slowest} 90 560 0 0 0.2 0.2 {}
+T {0.5u x 50u rppd: about 11 uA, more at ss and in the cold} 90 560 0 0 0.2 0.2 {}
 T {No start-up branch: R2 and R3 always draw current through M1, and M2 passes it on to M3, which starts the loop.} 0 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 580 0 0 {name=R2 w=0.5e-6 l=68e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 550 0 1 {name=p26 sig_type=std_logic lab=VBP}

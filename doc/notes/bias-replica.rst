@@ -26,3 +26,9 @@ cascode, the nMOS cascode, four fixed-sink fingers fed by their own copy of
 the VBNF generator, and two of the 2u/1u CMC fingers whose gate is VBN. CMC
 and VBN then agree within 2 mV at typical and slow and 6 mV at fast at the
 operating point, and OTA2's common-mode error in ota_dc stays within 5 mV.
+
+Later change
+------------
+
+The CMFB share of the sinks became five denser 2u/1u fingers per side, and
+the replica keeps one of them (see Replica cascode headroom).

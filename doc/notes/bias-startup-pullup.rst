@@ -27,3 +27,10 @@ shows the cell up within 5 us of both supply ramps at typical, slow and fast.
 Note that on these ramps the core also came up with the kick transistor
 removed, so bias_start shows that the cell starts but not that the start-up
 branch is needed.
+
+Later change
+------------
+
+The constant-gm core and this start-up branch were removed when the bias
+became threshold-referenced (see Bias current spread over corners). The new
+loop starts from the VBPC divider's current.

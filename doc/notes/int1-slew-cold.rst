@@ -47,6 +47,8 @@ well before the OTA has finished slewing.
 Fix
 ---
 
-Not done in these cells. OTA1 needs more slew current at slow and -40 C
-(about twice the tail current, or a bias that keeps a floor on the current
-as well as on gm). The row stays unmet at slow and -40 C until then.
+OTA1 needed more slew current at slow and -40 C, which these cells cannot
+give. The bias was changed to a threshold-referenced loop whose current rises
+at ss and in the cold (see ota-cold-settling.rst). With it, int1_settle gave
+9.4 / 13.5 ns (typical, -40 / 125 C), 11.5 / 15.8 ns (slow) and 8.0 / 12.0 ns
+(fast), each run by ``signoff sim`` on the schematic.

@@ -20,6 +20,12 @@ edge too.
 Status
 ------
 
-Not fixed in this cut. Wider pMOS sources and cascodes, or a VCMO a little
-below 0.54 VDD at low supply, are the next things to try. Both cost something
-at the fast corner, which has only 0.9 dB of margin.
+Still not fixed. With the threshold-referenced bias the unit current at ss
+and 125 C rose from 10.0 to 11.9 uA, and the denser CMC fingers need 0.25 V
+against the folding node's 0.22 V there, so this case now gives 44.1 dB
+(50.2 dB at rest). Shorter pMOS cascodes (0.3 um) gave 44.2 dB and fifteen
+nMOS cascode fingers 44.0 dB. A wider OTA on a smaller unit (8.9 uA at ss
+and 125 C) gave 46.4 dB but settled in 17.3 ns. Holding the swing at 1.08 V
+and 125 C would need all four devices of each output stack near weak
+inversion, which we have not tried. The fast corner now has 2.2 dB of
+margin.
