@@ -1,7 +1,7 @@
 # Telemetry delta-sigma ADC on IHP SG13G2
 
 PDK_ROOT ?= /opt/pdk
-PDK ?= ihp-sg13g2
+PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -28,7 +28,7 @@ clean:
 # logic inside ngspice: d_cosim runs the compiled Icarus image
 LOGIC := build/logic/testmode_tester.vvp
 
-.PHONY: logic unit-tests signoff test convert
+.PHONY: logic logic-sim unit-tests signoff test convert
 
 logic: $(LOGIC)
 

@@ -114,8 +114,9 @@ Second review
      - A 150 fF switched capacitor per summing node, connected in phase 1 and
        reset to VCMX in phase 2, pulls the common mode to VCMX. The
        differential charge it moves is set by the virtual-ground error only.
-     - a start-up run of integrator 1 from zero supply without .ic at every
-       corner is still to come (listed in signoff/pending)
+     - int1_start: integrator 1 with its clocks and bias from a 1 us supply
+       ramp, without .ic, at every corner; the project's row int1_startup
+       holds the summing nodes' common mode within 20 mV of VCMX after 6 us
    * - R2-2
      - Stepping the reference plates in the gap with the virtual-ground
        switches open kicks a floating plate to about -0.3 V and turns on the

@@ -1,0 +1,59 @@
+int1_start: first integrator starting from zero supply, without initial conditions
+.include spice/integrator1.spice
+
+.csparam vsup={vdd}
+
+* supplies ramp from zero in 1 us
+vdd vdd 0 pwl(0 0 1u {vdd})
+vddh vddh 0 pwl(0 0 1u {vddh})
+vrp vrp_src 0 0.9
+rrp vrp_src vrefp 20
+crp vrefp 0 100p
+vrn vrn_src 0 0.3
+rrn vrn_src vrefn 20
+crn vrefn 0 100p
+vcm vcm_src 0 0.6
+rcm vcm_src vcmi 20
+ccm vcmi 0 100p
+
+* zero differential input through the source's 1 kohm
+vinp inp_src 0 0.6
+vinn inn_src 0 0.6
+rinp inp_src inp 1k
+rinn inn_src inn 1k
+
+vclk clk_src 0 pulse(0 {vdd} 12.4n 0.2n 0.2n 24.8n 50n)
+rclk clk_src clk 50
+
+* clocks, level shifters and bias as in the modulator; DAC held at mid-scale
+xclk clk p1e p2e p1 p2 cmpck ckr vdd 0 clkgen
+xls1 p1 p1h p1hb vdd vddh 0 levelshift
+xls2 p2 p2h p2hb vdd vddh 0 levelshift
+xlsts 0 tsh tshb vdd vddh 0 levelshift
+xbias vdd 0 vbp vbpc vbnc vbn vcmx vcmo bias
+xint1 inp inn vcmi x1p x1n vrefp vrefn vcmx vcmo vbp vbpc vbnc vbn
++ 0 0 0 vdd vdd vdd p1 p2 p1e p2e p1h p2h tsh tshb vdd 0 integrator1
+
+* next stage: sampler2 and its VCMX load
+xs2 x1p x1n s2p s2n vcmx p1h p2h p1e p2e 0 sampler2
+cs2p s2p 0 1p
+cs2n s2n 0 1p
+
+.save v(xint1.s1p) v(xint1.s1n) v(vcmx) v(x1p) v(x1n) v(vcmo)
+.tran 25n 7u
+
+.control
+run
+* common mode of the summing nodes and of the outputs over the last clock period
+let s1cm = (v(xint1.s1p) + v(xint1.s1n)) / 2
+let x1cm = (v(x1p) + v(x1n)) / 2
+meas tran s1cm_avg avg s1cm from=6.95u to=7u
+meas tran vcmx_avg avg v(vcmx) from=6.95u to=7u
+meas tran x1cm_avg avg x1cm from=6.95u to=7u
+meas tran vcmo_avg avg v(vcmo) from=6.95u to=7u
+let cm_error_mv = 1e3 * abs(s1cm_avg - vcmx_avg)
+let out_cm_error_mv = 1e3 * abs(x1cm_avg - vcmo_avg)
+echo "cm_error_mv = $&cm_error_mv"
+echo "out_cm_error_mv = $&out_cm_error_mv"
+.endc
+.end
