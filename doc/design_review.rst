@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed twice before circuits were drawn. Both reviews worked
-cases through the plan by hand and in small loop scripts, without circuit
-simulation. The plan was changed for every finding below, and no limit of the
-specification was eased. The last column names the test or run
-that must show the fix, or says that it is still to come.
+The plan was reviewed twice before circuits were drawn. The first review
+worked cases through the plan's loop equations in small scripts, and the
+second read the plan and the specification. Neither simulated a circuit. The
+plan was changed for every finding below, and no limit of the specification
+was eased. The last column names the test or run that must show the fix, or
+says that it is still to come.
 
 First review
 ------------
