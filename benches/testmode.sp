@@ -54,8 +54,8 @@ adac [dts dfe5 dfe4 dfe3 dfe2 dfe1 dfe0 dfv5 dfv4 dfv3 dfv2 dfv1 dfv0 ddone
 * plate pair a DC path, so that the operating point converges
 .option rshunt=1e12
 
-* KLU and reltol 1e-3 cut the cost per half-period by three; at 0.1 FS the
-* mean code agreed with a reltol 1e-4 run to 1e-6 FS
+* KLU and reltol 1e-3 cut the cost per half-period by three; with the earlier
+* pulse clock the mean code at 0.1 FS agreed with a reltol 1e-4 run to 1e-6 FS
 .option klu reltol=1e-3
 .ic v(xdut.x1p)={0.54 * vdd} v(xdut.x1n)={0.54 * vdd} v(xdut.out2p)=0.6 v(xdut.out2n)=0.6
 .ic v(xdut.xint1.s1p)={0.25 * vdd} v(xdut.xint1.s1n)={0.25 * vdd}
