@@ -52,13 +52,14 @@ cq23 q23 0 5f
 cq24 q24 0 5f
 cq25 q25 0 5f
 
-* no differential charge at the start; the shunts give sampler2's shorted
-* plate pair a DC path, so that the operating point converges
+* the shunts give sampler2's shorted plate pair a DC path, so that the
+* operating point converges
 .option rshunt=1e12
 
 * KLU and reltol 1e-3 cut the cost per half-period by three; with the earlier
 * pulse clock the mean code at 0.1 FS agreed with a reltol 1e-4 run to 1e-6 FS
 .option klu reltol=1e-3
+* no differential charge at the start
 .ic v(xdut.x1p)={0.54 * vdd} v(xdut.x1n)={0.54 * vdd} v(xdut.out2p)=0.6 v(xdut.out2n)=0.6
 .ic v(xdut.xint1.s1p)={0.25 * vdd} v(xdut.xint1.s1n)={0.25 * vdd}
 .ic v(xdut.xint2.s2p)={0.25 * vdd} v(xdut.xint2.s2n)={0.25 * vdd}

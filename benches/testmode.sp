@@ -50,13 +50,14 @@ adac [dts dfe5 dfe4 dfe3 dfe2 dfe1 dfe0 dfv5 dfv4 dfv3 dfv2 dfv1 dfv0 ddone
 + r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0] tovolts
 .model tovolts dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 
-* no differential charge at the start; the shunts give sampler2's shorted
-* plate pair a DC path, so that the operating point converges
+* the shunts give sampler2's shorted plate pair a DC path, so that the
+* operating point converges
 .option rshunt=1e12
 
 * KLU and reltol 1e-3 cut the cost per half-period by three; with the earlier
 * pulse clock the mean code at 0.1 FS agreed with a reltol 1e-4 run to 1e-6 FS
 .option klu reltol=1e-3
+* no differential charge at the start
 .ic v(xdut.x1p)={0.54 * vdd} v(xdut.x1n)={0.54 * vdd} v(xdut.out2p)=0.6 v(xdut.out2n)=0.6
 .ic v(xdut.xint1.s1p)={0.25 * vdd} v(xdut.xint1.s1n)={0.25 * vdd}
 .ic v(xdut.xint2.s2p)={0.25 * vdd} v(xdut.xint2.s2n)={0.25 * vdd}

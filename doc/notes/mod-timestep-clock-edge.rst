@@ -14,12 +14,12 @@ changed with every option we tried, so no option alone was a fix.
 Cause
 -----
 
-The clock was a pulse source, whose corners are breakpoints. At some corners
-the time point before the breakpoint landed a rounding error away from it, and
-ngspice took a step of about 1e-20 s. At that step the 100 pF of a reference's
-bench filter becomes a conductance of 1e10 S beside shunts of 1e-12 S, the
-matrix no longer solves, and ngspice names the node with the largest
-capacitance.
+Not fully found. Our reading is that the clock's breakpoints let ngspice take
+a step of about 1e-20 s, at which the 100 pF of a reference's bench filter
+becomes a conductance of 1e10 S beside shunts of 1e-12 S, so the matrix no
+longer solves and ngspice names the node with the largest capacitance. The
+runs with a 1 ns step limit below show that breakpoints are not the only
+trigger.
 
 Fix
 ---
@@ -29,13 +29,15 @@ f t))), still through 50 ohm. Its edges are 0.2 ns from 10 to 90 %, like the
 pulse source's, and it has no breakpoints. With this clock and a maximum step
 of 0.25 ns, mod_dc ran 96 half-periods at 0.8 FS at the typical, slow and fast
 corners without a stop (signoff sim, schematic). With a maximum step of 1 ns
-the same runs stopped again, at 0.137 us (slow) and 0.462 us (typical), away
-from any edge, so the clock's breakpoints were not the only cause. The slow
+mod_dc stopped again, at 0.137 us (slow, 0.8 FS) and 0.462 us (typical,
+0.1 FS), away from any edge, so the clock's breakpoints were not the only cause. The slow
 corner's log also shows the rppd model warning that its terminal voltages pass
 its vmax while Newton iterates, which points at the references' resistor
 string. This is not resolved yet.
 
-The testmode bench keeps the pulse clock without a step limit: with the
-logic's events in the run, the behavioural clock stopped at the first clock
-edge after reset (0.112 us), and with a 0.25 ns step limit the bench costs
-8.4 s per half-period, too slow for its run time.
+The testmode bench uses the same clock and 0.25 ns step limit. With the pulse
+clock and no step limit it stopped at 0.76 us and 2.66 us in the two slow
+samples. With the behavioural clock and a 1 ns step limit it stopped at the
+first clock edge after reset (0.112 us). In the clean-clone CI run all nine
+mod_dc runs and all six testmode runs finished with the settings above, the
+testmode runs in 61 to 67 minutes.
