@@ -49,10 +49,14 @@ signoff: netlists logic
 
 test: unit-tests signoff
 
-# one DC conversion with the whole modulator at the typical corner
+# One DC conversion with the whole modulator at the typical corner. It exits 0 once the
+# conversion has run and printed its error and power, whatever the figures.
 VIN ?= 0.1
 convert: netlists logic
-	signoff sim $(CONFIG) mod_dc --corner typical --at vin_fs=$(VIN)
+	@echo "Converting VIN = $(VIN) FS with the whole modulator at the typical corner; this takes 10 to 15 minutes of one core."
+	@mkdir -p build
+	@signoff sim $(CONFIG) mod_dc --corner typical --at vin_fs=$(VIN) --out build/convert > build/convert.log 2>&1; \
+	  grep -E '(error_pct_fs|power_mw|mean_code)' build/convert.log || { cat build/convert.log; echo "convert: the conversion did not finish"; exit 1; }
 
 # test-mode readings of the logic around the model, many draws
 logic-sim:

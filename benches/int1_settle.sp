@@ -57,7 +57,7 @@ rd4 d_src d4 50
 rd5 d_src d5 50
 
 xint1 inp inn vcmi x1p x1n vrefp vrefn vcmx vcmo vbp vbpc vbnc vbn
-+ d0 d1 d2 d3 d4 d5 p1 p2 p1e p2e p1h p2h tsh tshb vdd 0 integrator1
++ d0 d1 d2 d3 d4 d5 p1 p2 p1e p2e p1h p2h tsh tshb 0 0 vdd 0 integrator1
 
 * next stage: the second integrator's sampler, its summing nodes at the OTA's input level
 xload x1p x1n vcmx vcmx vcmx p1h p2h p1e p2e 0 sampler2

@@ -3,22 +3,9 @@ testmode: one test-mode reading of unit 2 against unit 3 and the charge those un
 .include spice/integrator2.spice
 .include spice/quantizer.spice
 .include spice/dsadc.spice
+.include benches/modulator.inc
 
-.param tclk=50n
 .csparam vsup={vdd}
-
-* supplies and shared references
-vdd vdd 0 {vdd}
-vddh vddh 0 {vddh}
-vrp vrp_src 0 0.9
-rrp vrp_src vrefp 20
-crp vrefp 0 100p
-vrn vrn_src 0 0.3
-rrn vrn_src vrefn 20
-crn vrefn 0 100p
-vcm vcm_src 0 0.6
-rcm vcm_src vcmi 20
-ccm vcmi 0 100p
 
 * the input stays connected to a mid-scale source; test mode shorts it inside
 vinp inp_src 0 0.66
@@ -26,13 +13,9 @@ vinn inn_src 0 0.54
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 
-* clock with 0.2 ns edges and no breakpoints, and a 0.25 ns step limit
-* (design note: whole-modulator runs stopped at a clock edge)
-bclk clk_src 0 v = {vdd / 2} * (1 + tanh(100 * sin(2 * pi * (time - 12.5n) / tclk)))
-rclk clk_src clk 50
 vrst rst 0 pwl(0 0 100n 0 100.2n {vdd})
 
-xdut inp inn vcmi vrefp vrefn clk ts
+xdut inp inn vcmi vrefp vrefn clk ts trst
 + fe0 fe1 fe2 fe3 fe4 fe5 fv0 fv1 fv2 fv3 fv4 fv5
 + q10 q11 q12 q13 q14 q15 q20 q21 q22 q23 q24 q25 vdd vddh 0 dsadc
 
@@ -41,28 +24,14 @@ aadc [clk rst q15 q14 q13 q12 q11 q10 q25 q24 q23 q22 q21 q20]
 + [dclk drst dq15 dq14 dq13 dq12 dq11 dq10 dq25 dq24 dq23 dq22 dq21 dq20] tobits
 .model tobits adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
 actl [dclk drst dq15 dq14 dq13 dq12 dq11 dq10 dq25 dq24 dq23 dq22 dq21 dq20]
-+ [dts dfe5 dfe4 dfe3 dfe2 dfe1 dfe0 dfv5 dfv4 dfv3 dfv2 dfv1 dfv0 ddone
++ [dts dtrst dfe5 dfe4 dfe3 dfe2 dfe1 dfe0 dfv5 dfv4 dfv3 dfv2 dfv1 dfv0 ddone
 + dr15 dr14 dr13 dr12 dr11 dr10 dr9 dr8 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0] null tester
 .model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/testmode_tester.vvp"]
-adac [dts dfe5 dfe4 dfe3 dfe2 dfe1 dfe0 dfv5 dfv4 dfv3 dfv2 dfv1 dfv0 ddone
+adac [dts dtrst dfe5 dfe4 dfe3 dfe2 dfe1 dfe0 dfv5 dfv4 dfv3 dfv2 dfv1 dfv0 ddone
 + dr15 dr14 dr13 dr12 dr11 dr10 dr9 dr8 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0]
-+ [ts fe5 fe4 fe3 fe2 fe1 fe0 fv5 fv4 fv3 fv2 fv1 fv0 done
++ [ts trst fe5 fe4 fe3 fe2 fe1 fe0 fv5 fv4 fv3 fv2 fv1 fv0 done
 + r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0] tovolts
 .model tovolts dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
-
-* the shunts give sampler2's shorted plate pair a DC path, so that the
-* operating point converges
-.option rshunt=1e12
-
-* KLU and reltol 1e-3 cut the cost per half-period by three; with the earlier
-* pulse clock the mean code at 0.1 FS agreed with a reltol 1e-4 run to 1e-6 FS
-.option klu reltol=1e-3
-* no differential charge at the start
-.ic v(xdut.x1p)={0.54 * vdd} v(xdut.x1n)={0.54 * vdd} v(xdut.out2p)=0.6 v(xdut.out2n)=0.6
-.ic v(xdut.xint1.s1p)={0.25 * vdd} v(xdut.xint1.s1n)={0.25 * vdd}
-.ic v(xdut.xint2.s2p)={0.25 * vdd} v(xdut.xint2.s2n)={0.25 * vdd}
-* the CMFB's control nodes have no DC path
-.ic v(xdut.xint1.cmc)=0.36 v(xdut.xint2.cmc)=0.36
 
 * channel current of the pair's virtual-ground switches, for the charge bench
 .save @n.xdut.xint1.xdac.xmsap2.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.xmsap2.nsg13_lv_nmos[sdint]
@@ -73,44 +42,70 @@ adac [dts dfe5 dfe4 dfe3 dfe2 dfe1 dfe0 dfv5 dfv4 dfv3 dfv2 dfv1 dfv0 ddone
 .save @n.xdut.xint1.xdac.xmsbp3.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.xmsbp3.nsg13_lv_nmos[sdint]
 .save @n.xdut.xint1.xdac.xmsan3.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.xmsan3.nsg13_lv_nmos[sdint]
 .save @n.xdut.xint1.xdac.xmsbn3.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.xmsbn3.nsg13_lv_nmos[sdint]
-.save v(clk) v(done) v(r15) v(r14) v(r13) v(r12) v(r11) v(r10) v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0)
+.save v(xdut.d2) v(xdut.d3) v(fe2) v(fe3) v(fv2) v(fv3)
+.save v(trst) v(done) v(r15) v(r14) v(r13) v(r12) v(r11) v(r10) v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0)
 
-.tran 25n 7.7u 0 0.25n
+.tran 25n 5.7u 0 0.25n
 
 .control
+* ngspice drops trtol from 7 to 1 wherever XSPICE devices sit, which costs half again the
+* time points; the analog circuit keeps the default that mod_dc runs with
+set xtrtol=7
 run
 
-* charge of each unit over two transfers in the second chop state, into S1P less into S1N
+rusage time totiter trantime traniter tranpoints tranaccepted tranrejected
+
+* Charge of each unit over each state's 96 weighted half-periods, into S1P less into S1N.
+* The states start where the integrators are released, and the forced values swap between them.
+let half = vsup / 2
+meas tran release1 when v(trst)=$&half fall=1
+meas tran release2 when v(trst)=$&half fall=2
+let end1 = release1 + 2.4e-6
+let end2 = release2 + 2.4e-6
 let i_unit2 = @n.xdut.xint1.xdac.xmsap2.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsap2.nsg13_lv_nmos[sdint]
 let i_unit2 = i_unit2 + @n.xdut.xint1.xdac.xmsbp2.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsbp2.nsg13_lv_nmos[sdint]
 let i_unit2 = i_unit2 - @n.xdut.xint1.xdac.xmsan2.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsan2.nsg13_lv_nmos[sdint]
 let i_unit2 = i_unit2 - @n.xdut.xint1.xdac.xmsbn2.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsbn2.nsg13_lv_nmos[sdint]
-meas tran q_unit2 integ i_unit2 from=5739n to=5789n
 let i_unit3 = @n.xdut.xint1.xdac.xmsap3.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsap3.nsg13_lv_nmos[sdint]
 let i_unit3 = i_unit3 + @n.xdut.xint1.xdac.xmsbp3.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsbp3.nsg13_lv_nmos[sdint]
 let i_unit3 = i_unit3 - @n.xdut.xint1.xdac.xmsan3.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsan3.nsg13_lv_nmos[sdint]
 let i_unit3 = i_unit3 - @n.xdut.xint1.xdac.xmsbn3.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsbn3.nsg13_lv_nmos[sdint]
-meas tran q_unit3 integ i_unit3 from=5739n to=5789n
+meas tran q_unit2_state1 integ i_unit2 from=$&release1 to=$&end1
+meas tran q_unit2_state2 integ i_unit2 from=$&release2 to=$&end2
+meas tran q_unit3_state1 integ i_unit3 from=$&release1 to=$&end1
+meas tran q_unit3_state2 integ i_unit3 from=$&release2 to=$&end2
+let q_unit2 = q_unit2_state1 - q_unit2_state2
+let q_unit3 = q_unit3_state1 - q_unit3_state2
 echo "$&q_unit2 $&q_unit3" > charge.txt
 
-meas tran done_v find v(done) at=7.69u
-meas tran r15_v find v(r15) at=7.69u
-meas tran r14_v find v(r14) at=7.69u
-meas tran r13_v find v(r13) at=7.69u
-meas tran r12_v find v(r12) at=7.69u
-meas tran r11_v find v(r11) at=7.69u
-meas tran r10_v find v(r10) at=7.69u
-meas tran r9_v find v(r9) at=7.69u
-meas tran r8_v find v(r8) at=7.69u
-meas tran r7_v find v(r7) at=7.69u
-meas tran r6_v find v(r6) at=7.69u
-meas tran r5_v find v(r5) at=7.69u
-meas tran r4_v find v(r4) at=7.69u
-meas tran r3_v find v(r3) at=7.69u
-meas tran r2_v find v(r2) at=7.69u
-meas tran r1_v find v(r1) at=7.69u
-meas tran r0_v find v(r0) at=7.69u
+meas tran done_v find v(done) at=5.69u
+meas tran r15_v find v(r15) at=5.69u
+meas tran r14_v find v(r14) at=5.69u
+meas tran r13_v find v(r13) at=5.69u
+meas tran r12_v find v(r12) at=5.69u
+meas tran r11_v find v(r11) at=5.69u
+meas tran r10_v find v(r10) at=5.69u
+meas tran r9_v find v(r9) at=5.69u
+meas tran r8_v find v(r8) at=5.69u
+meas tran r7_v find v(r7) at=5.69u
+meas tran r6_v find v(r6) at=5.69u
+meas tran r5_v find v(r5) at=5.69u
+meas tran r4_v find v(r4) at=5.69u
+meas tran r3_v find v(r3) at=5.69u
+meas tran r2_v find v(r2) at=5.69u
+meas tran r1_v find v(r1) at=5.69u
+meas tran r0_v find v(r0) at=5.69u
 echo "$&vsup $&done_v $&r15_v $&r14_v $&r13_v $&r12_v $&r11_v $&r10_v $&r9_v $&r8_v" > reading.txt
 echo "$&r7_v $&r6_v $&r5_v $&r4_v $&r3_v $&r2_v $&r1_v $&r0_v" >> reading.txt
+
+* The forced units' codes, which all three DAC branches take, against the forcing at each
+* half-period's centre; a nonzero count means a branch follows its comparator
+linearize v(xdut.d2) v(xdut.d3) v(fe2) v(fe3) v(fv2) v(fv3)
+let miss2 = (v(fe2) gt vsup / 2) * ((v(xdut.d2) gt vsup / 2) ne (v(fv2) gt vsup / 2))
+let miss3 = (v(fe3) gt vsup / 2) * ((v(xdut.d3) gt vsup / 2) ne (v(fv3) gt vsup / 2))
+let forced_code_misses = (mean(miss2) + mean(miss3)) * length(miss2)
+let forced_half_periods = mean(v(fe2) gt vsup / 2) * length(miss2)
+echo "forced_code_misses = $&forced_code_misses"
+echo "forced_half_periods = $&forced_half_periods"
 .endc
 .end

@@ -9,7 +9,7 @@ module testmode_tester #(
     parameter int REF  = 3
 ) (
     input  logic [13:0] din,
-    output logic [29:0] dout
+    output logic [30:0] dout
 );
 
     logic        clk;
@@ -24,6 +24,7 @@ module testmode_tester #(
     logic [15:0] bus_wdata;
     logic [15:0] bus_rdata;
     logic        test_short;
+    logic        test_reset;
     logic [5:0]  force_en;
     logic [5:0]  force_val;
     logic [15:0] dout1;
@@ -80,6 +81,6 @@ module testmode_tester #(
         end
     end
 
-    assign dout = {test_short, force_en, force_val, done, reading};
+    assign dout = {test_short, test_reset, force_en, force_val, done, reading};
 
 endmodule

@@ -14,6 +14,7 @@ module dsadc_model #(
     input  logic       clk,
     input  real        vin_fs,
     input  logic       test_short,
+    input  logic       test_reset,
     input  logic [5:0] force_en,
     input  logic [5:0] force_val,
     output logic [5:0] q1,
@@ -60,6 +61,13 @@ module dsadc_model #(
         x1_last = x1;
         x1 = x1 + K1 * (u + u_last) - B1 * (dac1 + dac1_last);
         x2 = x2 + LAMBDA * K2 * x1_last - LAMBDA * B2 * (dac2 + dac2_last);
+
+        // reset switches hold both integrators at zero for the whole half-period
+        if (test_reset) begin
+            x1 = 0.0;
+            x2 = 0.0;
+        end
+
         v  = x2 - LAMBDA * B3 * dac2;
         y  = quantize(v);
         u_last    = u;

@@ -2,8 +2,10 @@
 // In normal operation it maps the two thermometer codes of every clock period
 // through a seven-entry correction table. In test mode it shorts the input,
 // forces one DAC unit against a reference unit with opposite polarity, and
-// accumulates the four free units' codes under a triangular window in each of
-// two or four chop states; half the difference of the sums is the reading.
+// reads the small charge difference as an incremental converter: each of two
+// or four chop states resets both integrators, then weights the four free
+// units' codes with a linearly falling window (a cascade of two integrators).
+// Half the difference of the state sums is the reading.
 
 module dsadc_ctrl (
     input  logic        clk,
@@ -19,6 +21,7 @@ module dsadc_ctrl (
     output logic [15:0] bus_rdata,
 
     output logic        test_short,
+    output logic        test_reset,
     output logic [5:0]  force_en,
     output logic [5:0]  force_val,
 
@@ -32,10 +35,13 @@ module dsadc_ctrl (
     localparam logic [3:0] ADDR_READING = 4'h3;
     localparam logic [3:0] ADDR_TABLE   = 4'h8;
 
-    localparam int SETTLE_CLOCKS = 8;
-    localparam int ACCUM_CLOCKS  = 64;
+    // The first reset clock applies the forcing, two more hold the integrators at zero.
+    // 96 weighted half-periods a state; the window sums to 96 * 97 / 2 = 4656.
+    localparam int RESET_CLOCKS = 3;
+    localparam int ACCUM_HALVES = 96;
+    localparam int ACCUM_CLOCKS = ACCUM_HALVES / 2 + 1;
 
-    typedef enum logic [1:0] {IDLE, SETTLE, ACCUM} state_t;
+    typedef enum logic [1:0] {IDLE, RESET, ACCUM} state_t;
 
     // registers
     logic        test_mode;
@@ -66,20 +72,16 @@ module dsadc_ctrl (
     assign pair_mask = (6'b1 << unit_sel) | (6'b1 << ref_sel);
     assign free_mask = ~pair_mask;
 
-    // triangular window over 128 half-periods, two per clock; q2 is the older code
+    // Falling window, two codes per clock. At the first clock after the reset q1 holds
+    // the first free half-period and q2 the last reset one, which gets no weight.
     logic [6:0]  weight1;
     logic [6:0]  weight2;
     logic signed [3:0] free1;
     logic signed [3:0] free2;
 
     always_comb begin
-        if (count < 7'd32) begin
-            weight2 = 7'(2 * count + 1);
-            weight1 = 7'(2 * count + 2);
-        end else begin
-            weight2 = 7'(128 - 2 * count);
-            weight1 = 7'(127 - 2 * count);
-        end
+        weight1 = 7'(ACCUM_HALVES - 2 * count);
+        weight2 = count == 7'd0 ? 7'd0 : 7'(ACCUM_HALVES + 1 - 2 * count);
     end
 
     function automatic logic signed [3:0] free_sum(input logic [5:0] code, input logic [5:0] mask);
@@ -113,12 +115,14 @@ module dsadc_ctrl (
             reading   <= '0;
             force_en  <= '0;
             force_val <= '0;
+            test_reset <= 1'b0;
         end else begin
             case (state)
                 IDLE: begin
-                    force_en <= '0;
+                    force_en   <= '0;
+                    test_reset <= 1'b0;
                     if (start && test_mode) begin
-                        state <= SETTLE;
+                        state <= RESET;
                         count <= '0;
                         chop  <= '0;
                         diff  <= '0;
@@ -126,11 +130,12 @@ module dsadc_ctrl (
                     end
                 end
 
-                SETTLE: begin
-                    force_en  <= pair_mask;
-                    force_val <= polarity ? (6'b1 << unit_sel) : (6'b1 << ref_sel);
-                    sum       <= '0;
-                    if (count == 7'(SETTLE_CLOCKS - 1)) begin
+                RESET: begin
+                    force_en   <= pair_mask;
+                    force_val  <= polarity ? (6'b1 << unit_sel) : (6'b1 << ref_sel);
+                    test_reset <= count != 7'(RESET_CLOCKS - 1);
+                    sum        <= '0;
+                    if (count == 7'(RESET_CLOCKS - 1)) begin
                         state <= ACCUM;
                         count <= '0;
                     end else begin
@@ -148,7 +153,7 @@ module dsadc_ctrl (
                             done    <= 1'b1;
                             reading <= chop4 ? 16'(diff_next >>> 2) : 16'(diff_next >>> 1);
                         end else begin
-                            state <= SETTLE;
+                            state <= RESET;
                             chop  <= chop + 2'd1;
                         end
                     end else begin

@@ -1,8 +1,8 @@
 # Test-mode reading of one DAC unit against the charge that unit moved
 
 namespace eval testmode_error {
-    # the logic's triangular window over 128 half-periods sums to 4160
-    variable window_sum 4160
+    # the logic's falling window over 96 half-periods sums to 4656
+    variable window_sum 4656
 }
 
 proc testmode_error::read_numbers {path count} {

@@ -1,7 +1,7 @@
 * First integrator: bilinear input, fully floating bilinear DAC, OTA1 with SC CMFB
 
 .subckt integrator1 INP INN VCMI X1P X1N VREFP VREFN VCMX VCMO VBP VBPC VBNC VBN
-+ D0 D1 D2 D3 D4 D5 P1 P2 P1E P2E P1H P2H TSH TSHB VDD VSS
++ D0 D1 D2 D3 D4 D5 P1 P2 P1E P2E P1H P2H TSH TSHB RST RSTH VDD VSS
 
 xsampler INP INN VCMI IA IB P1H P2H TSH TSHB VSS sampler
 
@@ -9,5 +9,8 @@ xdac IA IB S1P S1N X1P X1N VREFP VREFN VCMX D0 D1 D2 D3 D4 D5 P1 P2 P1E P2E VDD 
 
 xota S1P S1N X1P X1N CMC VBP VBPC VBNC VDD VSS ota
 xcmfb X1P X1N CMC VCMO VBN P1H P2H VDD VSS cmfb
+
+* test mode only: empties Cint1 before each incremental reading
+xreset RST RSTH X1P X1N S1P S1N VSS intreset
 
 .ends integrator1

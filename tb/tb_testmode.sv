@@ -13,7 +13,7 @@ module tb_testmode;
     logic [3:0]  bus_addr = '0;
     logic [15:0] bus_wdata = '0;
     logic [15:0] bus_rdata;
-    logic        test_short;
+    logic        test_short, test_reset;
     logic [5:0]  force_en, force_val, q1, q2;
     logic [15:0] dout1, dout2;
     real         vin_fs = 0.0;
@@ -58,7 +58,7 @@ module tb_testmode;
             do read_register(4'h2, status); while (!status[1]);
             read_register(4'h3, value);
 
-            reading = $itor($signed(value)) / 4160.0;
+            reading = $itor($signed(value)) / 4656.0;
             miss = reading - (error[2] - error[3]);
             squares += miss ** 2;
             if ($abs(miss) > worst) worst = $abs(miss);

@@ -47,18 +47,18 @@ test charge-same-sign {charges of one sign fail} -body {
 } -returnCodes error -match glob -result "*opposite sign*"
 
 test main-agree {a reading of 0.5 % against a 0.5 % charge difference} -setup {
-    set folder [write_run run_agree 21 {90.45e-15 -90.0e-15}]
+    set folder [write_run run_agree 23 {90.45e-15 -90.0e-15}]
 } -body {
     testmode_error::main $folder
-} -output "reading_pct_unit = 0.5048\ncharge_pct_unit = 0.5000\nerror_pct_unit = 0.0048\n" -cleanup {
+} -output "reading_pct_unit = 0.4940\ncharge_pct_unit = 0.5000\nerror_pct_unit = 0.0060\n" -cleanup {
     removeDirectory run_agree
 }
 
 test main-sign {a reading of the wrong sign misses by the sum} -setup {
-    set folder [write_run run_sign -21 {90.45e-15 -90.0e-15}]
+    set folder [write_run run_sign -23 {90.45e-15 -90.0e-15}]
 } -body {
     testmode_error::main $folder
-} -output "reading_pct_unit = -0.5048\ncharge_pct_unit = 0.5000\nerror_pct_unit = 1.0048\n" -cleanup {
+} -output "reading_pct_unit = -0.4940\ncharge_pct_unit = 0.5000\nerror_pct_unit = 0.9940\n" -cleanup {
     removeDirectory run_sign
 }
 

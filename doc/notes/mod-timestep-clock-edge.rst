@@ -41,3 +41,43 @@ samples. With the behavioural clock and a 1 ns step limit it stopped at the
 first clock edge after reset (0.112 us). In the clean-clone CI run all nine
 mod_dc runs and all six testmode runs finished with the settings above, the
 testmode runs in 61 to 67 minutes.
+
+Cost of a half-period
+---------------------
+
+ngspice's rusage over the first 12.5 half-periods of mod_dc at typical
+(0.1 FS, schematic, 0.25 ns step limit, six other simulations on the
+machine) gave 150 accepted and 31 rejected time points per half-period and
+3.7 Newton iterations per time point. Device evaluation took 91 % of the
+time, about 10 ms per iteration for the whole modulator, so the cost is set
+by the number of iterations and not by the matrix.
+
+We tried to lift the step limit again on the same window, one option at a
+time. Every run stopped with "Timestep too small" and the trouble node vrefp
+within 0.4 ns before a falling CLK edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit and options
+     - Stopped at
+   * - 0.5 ns
+     - 287.3 ns
+   * - 0.5 ns, method=trap
+     - 287.2 ns
+   * - 0.4 ns
+     - 237.5 ns
+   * - 0.5 ns, itl4=40
+     - 112.4 ns
+   * - 0.5 ns, rshunt=1e10
+     - 87.1 ns
+
+Looser abstol, vntol and chgtol (1e-10, 1e-5, 1e-15) at 0.25 ns ran, but
+with 2.3 times the rejected points. The limit therefore stays at 0.25 ns.
+
+The testmode bench was dearer per half-period than mod_dc (12 to 13 s
+against 7 to 8 s in CI) because ngspice lowers trtol from 7 to 1 for the
+whole circuit as soon as an XSPICE device is present, and the logic's
+bridges and d_cosim are XSPICE devices. The bench now sets xtrtol=7, so the
+analog circuit runs with the same truncation control as mod_dc.
+
