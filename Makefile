@@ -56,10 +56,18 @@ convert: netlists logic
 	@echo "Converting VIN = $(VIN) FS with the whole modulator at the typical corner; this takes 10 to 15 minutes of one core."
 	@mkdir -p build
 	@signoff sim $(CONFIG) mod_dc --corner typical --at vin_fs=$(VIN) --out build/convert > build/convert.log 2>&1; \
-	  grep -E '(error_pct_fs|power_mw|mean_code)' build/convert.log || { cat build/convert.log; echo "convert: the conversion did not finish"; exit 1; }
+	  grep -E '^(mod_dc |row (function_typical|dc_tracking|power),)' build/convert.log || { cat build/convert.log; echo "convert: the conversion did not finish"; exit 1; }
 
 # test-mode readings of the logic around the model, many draws
 logic-sim:
 	@mkdir -p build/logic
 	iverilog -g2012 -o build/logic/tb_testmode.vvp tb/tb_testmode.sv model/dsadc_model.sv rtl/dsadc_ctrl.sv
 	vvp -n build/logic/tb_testmode.vvp
+
+# Records outside CI, failures kept: mod_dc at 0.8 FS in three mismatch samples, and at
+# +-0.95 FS at the slow corner, where OTA1's swing is tightest
+.PHONY: dc-records
+dc-records: netlists logic
+	@mkdir -p build/records
+	-signoff sim records/dc_records.toml mod_dc --corner typical --at vin_fs=0.8 -j 4 --out build/records/mismatch 2>&1 | tee build/records/mismatch.log
+	-signoff sim $(CONFIG) mod_dc --corner slow --at vin_fs=0.95,-0.95 -j 2 --out build/records/edge 2>&1 | tee build/records/edge.log

@@ -39,7 +39,7 @@ cq25 q25 0 5f
 
 .control
 run
-rusage time totiter trantime traniter tranpoints tranaccepted tranrejected
+rusage trantime traniter tranpoints accept rejected tranloadtime
 
 * supply power over the last 32 clock periods
 meas tran ivdd avg i(vdd) from=0.8u to=2.4u

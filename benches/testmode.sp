@@ -53,7 +53,7 @@ adac [dts dtrst dfe5 dfe4 dfe3 dfe2 dfe1 dfe0 dfv5 dfv4 dfv3 dfv2 dfv1 dfv0 ddon
 set xtrtol=7
 run
 
-rusage time totiter trantime traniter tranpoints tranaccepted tranrejected
+rusage trantime traniter tranpoints accept rejected tranloadtime
 
 * Charge of each unit over each state's 96 weighted half-periods, into S1P less into S1N.
 * The states start where the integrators are released, and the forced values swap between them.
