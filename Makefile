@@ -11,7 +11,7 @@ CONFIG := signoff/dsadc.toml
 
 .PHONY: all netlists clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -24,6 +24,23 @@ build/xschem/%.spice: cells/%.sch
 
 clean:
 	rm -rf build
+
+# integrator 1's DAC array, drawn by Magic with the kit's generators
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+
+layout: build/layout/dac_array.gds build/layout/dac_array.spice
+
+build/layout/dac_array.gds: layout/dac_array.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/magic.log 2>&1 </dev/null
+	@test -s $@
+
+# LVS compares the drawn devices alone, so the schematic's estimated wire loads are left out here
+build/layout/dac_array.spice: build/xschem/dac_array.spice
+	@mkdir -p $(@D)
+	grep -v -i ' cparasitic ' $< > $@
 
 # logic inside ngspice: d_cosim runs the compiled Icarus image
 LOGIC := build/logic/testmode_tester.vvp
@@ -40,7 +57,7 @@ unit-tests:
 	tclsh tests/all.tcl
 
 # every configuration, whole; signoff/pending lists what is not met yet
-signoff: netlists logic
+signoff: netlists logic layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
@@ -59,3 +76,9 @@ logic-sim:
 	@mkdir -p build/logic
 	iverilog -g2012 -o build/logic/tb_testmode.vvp tb/tb_testmode.sv model/dsadc_model.sv rtl/dsadc_ctrl.sv
 	vvp -n build/logic/tb_testmode.vvp
+
+# picture of the drawn array for its design note
+.PHONY: layout-picture
+
+layout-picture: build/layout/dac_array.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/dac_array_layout.png

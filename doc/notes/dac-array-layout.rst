@@ -1,0 +1,181 @@
+Layout of integrator 1's DAC array
+==================================
+
+.. image:: ../dac_array_layout.png
+
+The first integrator's dac_array is the one drawn block. It is drawn by
+``layout/dac_array.tcl``, a Magic script that places the kit's own cap_cmim
+and sg13_lv MOS generators and wires them with plain loops. ``make layout``
+writes build/layout/dac_array.gds, and ``make layout-picture`` draws the
+picture above from it with KLayout.
+
+Floorplan
+---------
+
+The block is about 266 x 103 um. From left to right sit the two 42.37 um
+integrating capacitors (CINTP, CINTN), the two 10 um common-mode capacitors
+(CCMP, CCMN) and the unit array. The unit array holds the twelve DAC
+capacitors and the twelve input capacitors, every one a 7 x 7 um cap_cmim,
+in six columns and four rows, with a ring of 24 dummies around them.
+
+Every capacitor has its top plate on the summing side (the first node in the
+schematic), so the top plates carry A_k_SUM, B_k_SUM, INA_SUM, INB_SUM and,
+for the integrating capacitors, S1P and S1N. The two sides are kept apart:
+
+* The top plate leaves on TopMetal1 to the gap on the right of its column,
+  drops through TopVia1 and Via4 and runs down on Metal4 to a channel below
+  the array. Under that channel sits the lower row: every switch that
+  touches a summing node (the four input switches, each as four 3 um
+  fingers, the common-mode switches and the four virtual-ground switches of
+  each unit).
+* The bottom plate leaves on Metal5 to the gap on the left of its column
+  and runs up on Metal4 to a channel above the array. Over that channel
+  sits the upper row: the reference switches and the drivers of the six
+  units, one group of nine nMOS and one of nine pMOS for each unit, every
+  group a copy of the first with the same device order and stubs.
+* Each gap carries two grounded Metal4 shields over the full height, one
+  between the summing lines and the bottom plates of their own column and
+  one between the summing lines and the reference lines of the next
+  column. The shields also tie the dummies and join the VSS tracks of the
+  two channels.
+
+Gates connect to a third and a fourth channel outside the rows. A net that
+has both a gate and a source or drain in the upper row (DB, X, XB, Y, YB of
+each unit) crosses the row on a Metal4 line of its own. Every port is
+labelled on its Metal3 track in the top cell.
+
+Common-centroid pattern
+-----------------------
+
+Row 3 is at the top. D is a dummy, Ak and Bk are the two capacitors of DAC
+unit k, and IA and IB are the input capacitors on IA and IB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Columns -1 to 6
+   * - 4
+     - D D D D D D D D
+   * - 3
+     - D A0 IA A1 IB A2 IA D
+   * - 2
+     - D IB A3 IA A4 IB A5 D
+   * - 1
+     - D B5 IB B4 IA B3 IB D
+   * - 0
+     - D IA B2 IB B1 IA B0 D
+   * - -1
+     - D D D D D D D D
+
+The lower half is the upper half turned by 180 degrees with every A made a
+B, so Ak and Bk sit point-symmetric about the array's centre and each unit's
+centroid is the centre. The six IA capacitors and the six IB capacitors
+each have their centroid there as well. Every active capacitor has four
+neighbours of the same drawn geometry. The input-to-DAC ratio is therefore
+a count of identical devices, and the extraction keeps it one.
+
+Checks and figures
+------------------
+
+signoff/dac_array.toml holds the block alone, with the project's three
+corners. DRC runs the kit's KLayout deck, and LVS compares Magic's
+extraction with build/layout/dac_array.spice through netgen. That netlist
+is the schematic's netlist without its estimated wire loads (the
+cparasitic entries), which LVS refuses as ideal elements. The Makefile
+makes it, and cells/dac_array.sch keeps its wire loads for the
+whole-modulator benches, which still simulate the schematic.
+
+The bench benches/dac_units.sp runs the extracted netlist in phase 1 with
+the summing nodes held at VCMX by sources. Each unit's D falls from 1 to 0
+in turn, which swaps its two reference plates between VREFN and VREFP, and
+the charge of the swap is the integral of the S1P current minus that of the
+S1N current. IA and IB then rise by 0.6 V. The bench prints the mean unit
+charge, the largest deviation of a unit from the mean of the six and the
+input units' charge per unit against the DAC mean.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - unit charge (fC)
+     - 90.37
+     - 99.13
+     - 81.62
+   * - unit spread, the row dac_unit_spread (%, at most 0.1)
+     - 0.057
+     - 0.018
+     - 0.063
+   * - input units against DAC units (%)
+     - +0.068
+     - +0.191
+     - -0.075
+
+The limit of 0.1 % is the random spread that the kit gives a unit (two
+49 um² capacitors at 1 % / sqrt(area) each, so 0.10 % sigma). A drawn
+error below that adds nothing that the test mode and its table were not
+already sized for. A unit drawn 0.3 % small fails the row, and the planted
+fault (tests/faults/dac_short_unit.patch, one capacitor of unit 2 drawn
+6.8 um long) fails it by more than ten times.
+
+Note that part of the printed spread is the bench's own numerical error. The
+0.02 ns step limit costs about 45 s a corner. The same typical run with a
+0.005 ns limit gave 0.018 % spread and +0.079 % for the input ratio, and the
+schematic gives 0.0002 % spread at 0.02 ns. The input ratio is printed and
+not judged, because its numerical scatter is about 0.1 %.
+
+Extracted netlist
+-----------------
+
+``signoff extract signoff/dac_array.toml dac_array`` writes
+build/extracted/dac_array.spice: 152 MOS devices, 52 cap_cmim (24 of them
+shorted dummies) and 885 parasitic capacitors, 1467 fF of wiring
+capacitance in all. Most of it is to ground. The largest couplings between
+a summing-side net and a switching net are each capacitor's own top-plate
+tab over its bottom plate (0.66 to 0.68 fF, the same on every unit and
+input capacitor) and the integrating capacitors' lines (3.35 fF each).
+Between one unit's reference side and another net's summing side no
+coupling is above 0.08 fF.
+
+Failures met
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - What we saw
+     - Cause
+     - Fix
+   * - Units 7.3 to 8.5 % apart, input ratio -1 %
+     - The first cut wired every source and drain in one channel above the
+       array, so reference and summing tracks ran side by side for up to
+       150 um (12 fF between B1_SUM and B0_REF)
+     - summing side below the array, reference side above, two shields in
+       every gap
+   * - 168 Metal2 spacing errors
+     - The MOS generator's own gate via sits 0.105 um from the drain's
+       Metal2 on the 1 um pMOS
+     - generator called with ``viagate 0``, each gate gets a Metal1 riser
+       and a via higher up
+   * - Singular matrix in the first bench runs
+     - The dummies' joined plates floated
+     - dummies tied to the first shield of their gap
+   * - Input charge 1 % low on the schematic
+     - At the default step the integral of the fast current spikes of the
+       input step came out short
+     - 0.02 ns step limit in the bench
+   * - Capacitors off their intended places
+     - Magic's generator places a cell by its lower-left corner
+     - each kit cell is made once and placed by its origin with ``getcell``
+
+Not done
+--------
+
+The extracted array is not yet in int1_settle, int1_start, mod_dc or
+testmode, which still simulate the schematic with its estimated wire loads.
+The bench holds the summing nodes with ideal sources, so it does not show
+the charge that the OTA's finite settling leaves behind. The second
+integrator's array (dac_array2) is not drawn.

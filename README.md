@@ -85,6 +85,7 @@ row names fewer.
 | Folder | Contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics |
+| layout/ | the Magic script that draws integrator 1's DAC array, and the script of its picture |
 | spice/ | integrator1, integrator2, quantizer and dsadc, hand-written SPICE above the cells |
 | benches/ | ngspice decks, one per bench, and the test-mode bench's logic wrapper |
 | rtl/ | dsadc_ctrl, the control logic (SystemVerilog) |
@@ -93,7 +94,22 @@ row names fewer.
 | scripts/ | Tcl measurements that the benches run after ngspice |
 | tests/ | tests of the measurement scripts |
 | doc/ | design review, design notes and the failures met, with cause and fix |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+
+## Drawn layout
+
+Integrator 1's DAC array is drawn (`make layout`) and signed off on its own
+by signoff/dac_array.toml: zero DRC errors in the kit's KLayout deck, an LVS
+match, and the row dac_unit_spread on the extracted netlist. That row is the
+project's own. Its figures and the floorplan are in the design note on the
+array's layout. The whole-modulator benches still simulate the array's
+schematic.
+
+| Row | Limit | Figure | Bench | Status |
+|---|---|---|---|---|
+| dac_unit_spread | at most 0.1 % | 0.057, 0.018 and 0.063 % | dac_units, extracted | met |
+
+`signoff run signoff/dac_array.toml` took 110 s, with its planted layout fault.
 
 ## Cost of verification
 
