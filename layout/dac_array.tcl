@@ -1,8 +1,7 @@
 # Integrator 1's DAC array: unit capacitors in a common-centroid array between two rows of switches
 
-set build [file normalize [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]]
-file mkdir $build
-cd $build
+file mkdir build/layout
+cd build/layout
 
 # sizes (um)
 set unit_side 7.0

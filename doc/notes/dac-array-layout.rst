@@ -140,6 +140,39 @@ input capacitor) and the integrating capacitors' lines (3.35 fF each).
 Between one unit's reference side and another net's summing side no
 coupling is above 0.08 fF.
 
+The port nets carry far more wiring than the schematic's estimates, because
+their tracks run the length of a row. The extracted figure is the sum of
+every parasitic capacitor on the net, to ground and to other nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Estimate in the schematic (fF)
+     - Extracted (fF)
+   * - S1P, S1N
+     - 15
+     - 102, 111
+   * - X1P, X1N
+     - 10
+     - 25, 26
+   * - VREFP, VREFN
+     - 20
+     - 73, 82
+   * - P1, P2
+     - 15
+     - 114, 106
+   * - P1E, P2E
+     - 15
+     - 16, 17
+   * - IA, IB
+     - none
+     - 81, 85
+
+The extra 90 fF on each summing node adds to the load that OTA1 settles
+(about 1.6 pF effective in the architecture's budget), so int1_settle must
+be run again with the extracted array before its figure counts.
+
 Failures met
 ------------
 
