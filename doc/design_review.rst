@@ -57,8 +57,9 @@ First review
        FS high from the MIM perimeter term.
      - risks dc_tracking
      - Each Cs1 is six units identical to the DAC's, in the same array.
-     - mod_dc; the layout check that input and DAC units are one device is
-       still to come with the drawn array
+     - mod_dc; LVS of the drawn array (every input and DAC capacitor one
+       7 x 7 µm cap_cmim) and the input units' charge against the DAC units'
+       printed by dac_units on the extracted array
    * - DR6
      - Signal charge arriving before the DAC's sends OTA2 past its range.
      - risks int1_settling, dc_tracking

@@ -32,7 +32,9 @@ for the integrating capacitors, S1P and S1N. The two sides are kept apart:
   and runs up on Metal4 to a channel above the array. Over that channel
   sits the upper row: the reference switches and the drivers of the six
   units, one group of nine nMOS and one of nine pMOS for each unit, every
-  group a copy of the first with the same device order and stubs.
+  group a copy of the first with the same device order and stubs. Their
+  tracks are not matched in length, because the units' capacitors sit at
+  different places in the array. The bench below measures what that costs.
 * Each gap carries two grounded Metal4 shields over the full height, one
   between the summing lines and the bottom plates of their own column and
   one between the summing lines and the reference lines of the next
