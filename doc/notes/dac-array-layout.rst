@@ -104,30 +104,40 @@ input units' charge per unit against the DAC mean.
      - Slow
      - Fast
    * - unit charge (fC)
-     - 90.37
+     - 90.33
      - 99.13
-     - 81.62
+     - 81.57
    * - unit spread, the row dac_unit_spread (%, at most 0.1)
-     - 0.057
-     - 0.018
-     - 0.063
+     - 0.014
+     - 0.017
+     - 0.048
    * - input units against DAC units (%)
-     - +0.068
-     - +0.191
-     - -0.075
+     - +0.073
+     - +0.098
+     - +0.065
 
 The limit of 0.1 % is the random spread that the kit gives a unit (two
 49 um² capacitors at 1 % / sqrt(area) each, so 0.10 % sigma). A drawn
 error below that adds nothing that the test mode and its table were not
 already sized for. A unit drawn 0.3 % small fails the row, and the planted
 fault (tests/faults/dac_short_unit.patch, one capacitor of unit 2 drawn
-6.8 um long) fails it by more than ten times.
+6.8 um long) reads 1.19 to 1.21 % and fails it by more than ten times.
 
-Note that part of the printed spread is the bench's own numerical error. The
-0.02 ns step limit costs about 45 s a corner. The same typical run with a
-0.005 ns limit gave 0.018 % spread and +0.079 % for the input ratio, and the
-schematic gives 0.0002 % spread at 0.02 ns. The input ratio is printed and
-not judged, because its numerical scatter is about 0.1 %.
+Note that part of the printed spread is the bench's own numerical error.
+The bench runs with a 0.02 ns step limit and trapezoidal integration. Its
+three corners took 135 s side by side on a machine shared with other
+simulations. With a 0.005 ns limit (gear)
+the same extracted array gave 0.018 % spread at typical and 0.020 % at fast,
+so the drawn spread is about 0.02 % and the rest of the fast figure is
+numerical. With gear at 0.02 ns the spread read 0.057 to 0.063 % at typical
+and fast, which is why the configuration leaves gear off. The schematic
+gives 0.0002 % spread.
+
+The input units carry about 0.1 % more charge than the DAC units (+0.079 %
+at typical and +0.106 % at fast with the 0.005 ns limit). At 0.8 FS this is
+a DC gain error of about 0.08 % FS, small against the 1 % FS of
+dc_tracking. The ratio is printed and not judged, because its numerical
+scatter at 0.02 ns is a few hundredths of a percent.
 
 Extracted netlist
 -----------------
@@ -201,7 +211,7 @@ Failures met
    * - Input charge 1 % low on the schematic
      - At the default step the integral of the fast current spikes of the
        input step came out short
-     - 0.02 ns step limit in the bench
+     - 0.02 ns step limit in the bench, trapezoidal integration
    * - Capacitors off their intended places
      - Magic's generator places a cell by its lower-left corner
      - each kit cell is made once and placed by its origin with ``getcell``

@@ -107,9 +107,10 @@ schematic.
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
-| dac_unit_spread | at most 0.1 % | 0.057, 0.018 and 0.063 % | dac_units, extracted | met |
+| dac_unit_spread | at most 0.1 % | 0.014, 0.017 and 0.048 % | dac_units, extracted | met |
 
-`signoff run signoff/dac_array.toml` took 110 s, with its planted layout fault.
+`signoff run signoff/dac_array.toml`, with its planted layout fault, took 236 s
+on a machine shared with other simulations.
 
 ## Cost of verification
 
