@@ -51,7 +51,7 @@ xdut ia ib s1p s1n x1p x1n vrefp vrefn vcmx d0 d1 d2 d3 d4 d5 p1 p2 p1e p2e vdd 
 .save i(vs1p) i(vs1n)
 
 .control
-* The step limit resolves the current spikes of the plate swaps. At 0.05 ns the integrated charge
+* The step limit resolves the current spikes of the plate swaps. With gear at 0.05 ns the charge
 * of the input step came out 1 % low on the schematic.
 tran 0.02n 340n 0 0.02n
 

@@ -145,7 +145,10 @@ Extracted netlist
 ``signoff extract signoff/dac_array.toml dac_array`` writes
 build/extracted/dac_array.spice: 152 MOS devices, 52 cap_cmim (24 of them
 shorted dummies) and 885 parasitic capacitors, 1467 fF of wiring
-capacitance in all. Most of it is to ground. The largest couplings between
+capacitance in all. Wire resistance is not extracted, so the netlist has
+the schematic's 80 nodes and no more. One typical run of dac_units took
+68 s on the extracted netlist and 51 s on the schematic, both with about
+12 s of model loading, on a machine shared with other simulations. Most of it is to ground. The largest couplings between
 a summing-side net and a switching net are each capacitor's own top-plate
 tab over its bottom plate (0.66 to 0.68 fF, the same on every unit and
 input capacitor) and the integrating capacitors' lines (3.35 fF each).
