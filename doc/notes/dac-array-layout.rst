@@ -146,7 +146,7 @@ Extracted netlist
 build/extracted/dac_array.spice: 152 MOS devices, 52 cap_cmim (24 of them
 shorted dummies) and 885 parasitic capacitors, 1467 fF of wiring
 capacitance in all. Wire resistance is not extracted, so the netlist has
-the schematic's 80 nodes and no more. One typical run of dac_units took
+the schematic's 79 nodes and no more. One typical run of dac_units took
 68 s on the extracted netlist and 51 s on the schematic, both with about
 12 s of model loading, on a machine shared with other simulations. Most of it is to ground. The largest couplings between
 a summing-side net and a switching net are each capacitor's own top-plate
