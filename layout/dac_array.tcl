@@ -66,7 +66,7 @@ proc plates {name} {
 }
 
 # Columns left to right: the integrating and common-mode capacitors, then the array with its ring of
-# dummies. Each entry: centre x, side, list of {name y nets}.
+# dummies. Each placed column is its centre x, its side and its members {name y nets}.
 set array_top 0.0
 set array_bottom [expr {-5 * $pitch_y}]
 set middle [expr {($array_top + $array_bottom) / 2.0}]

@@ -49,7 +49,7 @@ labelled on its Metal3 track in the top cell.
 Common-centroid pattern
 -----------------------
 
-Row 3 is at the top. D is a dummy, Ak and Bk are the two capacitors of DAC
+Row 4, all dummies, is at the top. D is a dummy, Ak and Bk are the two capacitors of DAC
 unit k, and IA and IB are the input capacitors on IA and IB.
 
 .. list-table::
