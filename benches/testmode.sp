@@ -45,7 +45,7 @@ adac [dts dtrst dfe5 dfe4 dfe3 dfe2 dfe1 dfe0 dfv5 dfv4 dfv3 dfv2 dfv1 dfv0 ddon
 .save v(xdut.d2) v(xdut.d3) v(fe2) v(fe3) v(fv2) v(fv3)
 .save v(trst) v(done) v(r15) v(r14) v(r13) v(r12) v(r11) v(r10) v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0)
 
-.tran 25n 5.7u 0 0.25n
+.tran 25n 6.2u 0 0.25n
 
 .control
 * ngspice drops trtol from 7 to 1 wherever XSPICE devices sit, which costs half again the
@@ -78,23 +78,23 @@ let q_unit2 = q_unit2_state1 - q_unit2_state2
 let q_unit3 = q_unit3_state1 - q_unit3_state2
 echo "$&q_unit2 $&q_unit3" > charge.txt
 
-meas tran done_v find v(done) at=5.69u
-meas tran r15_v find v(r15) at=5.69u
-meas tran r14_v find v(r14) at=5.69u
-meas tran r13_v find v(r13) at=5.69u
-meas tran r12_v find v(r12) at=5.69u
-meas tran r11_v find v(r11) at=5.69u
-meas tran r10_v find v(r10) at=5.69u
-meas tran r9_v find v(r9) at=5.69u
-meas tran r8_v find v(r8) at=5.69u
-meas tran r7_v find v(r7) at=5.69u
-meas tran r6_v find v(r6) at=5.69u
-meas tran r5_v find v(r5) at=5.69u
-meas tran r4_v find v(r4) at=5.69u
-meas tran r3_v find v(r3) at=5.69u
-meas tran r2_v find v(r2) at=5.69u
-meas tran r1_v find v(r1) at=5.69u
-meas tran r0_v find v(r0) at=5.69u
+meas tran done_v find v(done) at=6.19u
+meas tran r15_v find v(r15) at=6.19u
+meas tran r14_v find v(r14) at=6.19u
+meas tran r13_v find v(r13) at=6.19u
+meas tran r12_v find v(r12) at=6.19u
+meas tran r11_v find v(r11) at=6.19u
+meas tran r10_v find v(r10) at=6.19u
+meas tran r9_v find v(r9) at=6.19u
+meas tran r8_v find v(r8) at=6.19u
+meas tran r7_v find v(r7) at=6.19u
+meas tran r6_v find v(r6) at=6.19u
+meas tran r5_v find v(r5) at=6.19u
+meas tran r4_v find v(r4) at=6.19u
+meas tran r3_v find v(r3) at=6.19u
+meas tran r2_v find v(r2) at=6.19u
+meas tran r1_v find v(r1) at=6.19u
+meas tran r0_v find v(r0) at=6.19u
 echo "$&vsup $&done_v $&r15_v $&r14_v $&r13_v $&r12_v $&r11_v $&r10_v $&r9_v $&r8_v" > reading.txt
 echo "$&r7_v $&r6_v $&r5_v $&r4_v $&r3_v $&r2_v $&r1_v $&r0_v" >> reading.txt
 

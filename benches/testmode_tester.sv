@@ -32,20 +32,25 @@ module testmode_tester #(
 
     dsadc_ctrl ctrl (.*);
 
-    // tester sequence: control word, then start, then wait for done
+    // Tester sequence: control word, a settling wait, start, then poll for done. The wait
+    // lets the bias and both CMFB loops settle from the bench's start before the reading.
+    localparam int SETTLE_CLOCKS = 12;
+
     logic [2:0] step;
+    logic [3:0] wait_count;
     logic       done;
     logic [15:0] reading;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            step      <= '0;
-            bus_sel   <= 1'b0;
-            bus_we    <= 1'b0;
-            bus_addr  <= '0;
-            bus_wdata <= '0;
-            done      <= 1'b0;
-            reading   <= '0;
+            step       <= '0;
+            wait_count <= '0;
+            bus_sel    <= 1'b0;
+            bus_we     <= 1'b0;
+            bus_addr   <= '0;
+            bus_wdata  <= '0;
+            done       <= 1'b0;
+            reading    <= '0;
         end else begin
             case (step)
                 3'd0: begin
@@ -56,25 +61,32 @@ module testmode_tester #(
                     step      <= 3'd1;
                 end
                 3'd1: begin
-                    bus_addr  <= 4'h1;
-                    bus_wdata <= 16'd1;
-                    step      <= 3'd2;
+                    bus_we     <= 1'b0;
+                    wait_count <= wait_count + 4'd1;
+                    if (wait_count == 4'(SETTLE_CLOCKS - 1))
+                        step <= 3'd2;
                 end
                 3'd2: begin
-                    bus_we    <= 1'b0;
-                    bus_addr  <= 4'h2;
+                    bus_we    <= 1'b1;
+                    bus_addr  <= 4'h1;
+                    bus_wdata <= 16'd1;
                     step      <= 3'd3;
                 end
                 3'd3: begin
-                    if (bus_rdata[1]) begin
-                        bus_addr <= 4'h3;
-                        step     <= 3'd4;
-                    end
+                    bus_we    <= 1'b0;
+                    bus_addr  <= 4'h2;
+                    step      <= 3'd4;
                 end
                 3'd4: begin
+                    if (bus_rdata[1]) begin
+                        bus_addr <= 4'h3;
+                        step     <= 3'd5;
+                    end
+                end
+                3'd5: begin
                     reading <= bus_rdata;
                     done    <= 1'b1;
-                    step    <= 3'd5;
+                    step    <= 3'd6;
                 end
                 default: ;
             endcase

@@ -58,11 +58,11 @@ difference of the two states' sums, so offsets cancel as before.
      - Miss, rms
      - Miss, worst
    * - triangular, 2 x (16 + 128)
-     - 306
+     - 288
      - 0.063 %
      - 0.167 %
    * - incremental, 2 x (6 + 98), 96 weighted
-     - 228
+     - 208
      - 0.023 %
      - 0.056 %
 
@@ -76,6 +76,35 @@ virtual-ground switches over each state's 96 weighted half-periods, from the
 release of TEST_RESET, and takes the difference of the two states as the
 reading does. Its virtual-ground error is then the window's mean and not one
 half-period's.
+
+The bench's tester now waits 12 clocks after it enables test mode and before
+it starts the reading, as a production tester would. In the first incremental
+runs it started at once, and slow sample 1 read 0.150 % low against its charge
+bench (a miss of 0.168 %), where the same sample read within 0.03 % at typical
+and fast. We suspect that the bias and both CMFB loops, which start from
+the bench's initial conditions, still drift during the first chop state at
+slow, and a single chop does not cancel a drift. No run has confirmed that
+cause on its own. With the wait the bench runs 248 half-periods.
+
+.. list-table:: First incremental runs, without the wait (signoff sim, schematic, integrator 1's array as schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Sample 1: reading, charge, miss
+     - Sample 2: reading, charge, miss
+   * - typical
+     - -0.022, -0.028, 0.007 %
+     - -0.129, -0.141, 0.012 %
+   * - slow
+     - -0.150, +0.018, 0.168 %
+     - -0.107, -0.085, 0.023 %
+   * - fast
+     - 0.000, -0.023, 0.023 %
+     - -0.129, -0.150, 0.021 %
+
+All six runs counted the forced units' codes against the forcing at the
+centre of each of the 208 forced half-periods and found no difference, so all
+three DAC branches followed the forced pattern.
 
 In normal operation TEST_RESET is low. The hv output switch (2u/0.45u) adds
 about 2 fF to each integrator output, and its leakage with at most 0.5 V
