@@ -102,7 +102,7 @@ cause on its own. With the wait the bench runs 248 half-periods.
      - 0.000, -0.023, 0.023 %
      - -0.129, -0.150, 0.021 %
 
-All six runs counted the forced units' codes against the forcing at the
+The four runs at slow and fast counted the forced units' codes against the forcing at the
 centre of each of the 208 forced half-periods and found no difference, so all
 three DAC branches followed the forced pattern.
 
