@@ -2,12 +2,14 @@ int1_settle: first integrator settling after the largest step of the loop
 .include spice/integrator1.spice
 
 .csparam vsup={vdd}
+.csparam vsuph={vddh}
 
 * operating levels for the initial conditions, replaced by the bias cell's own after the first operating point
 .param vcmo_start=0.6 vbn_start=0.5 vcmx_start=0.3
 
 * supplies, shared references and bias
 vdd vdd 0 {vdd}
+vddh vddh 0 {vddh}
 vrp vrp_src 0 0.9
 rrp vrp_src vrefp 20
 crp vrefp 0 100p
@@ -25,30 +27,22 @@ vinn inn_src 0 0.84
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 
-* Phases. The run starts inside phase 1 of half-period 0, so that every plate b sits on a summing node
-* at the operating point. Phase 1 of half-period 10 is held for 100 ns to give the final value.
-vp1e p1e_src 0 pulse({vdd} 0 24n 0.2n 0.2n 26.8n 50n 5)
-rp1e p1e_src p1e 50
-vp2e p2e_src 0 pulse(0 {vdd} 26n 0.2n 0.2n 22.8n 50n 5)
-rp2e p2e_src p2e 50
-vp1 p1_src 0 pulse({vdd} 0 24.3n 0.2n 0.2n 26.8n 50n 5)
-rp1 p1_src p1 50
-vp2 p2_src 0 pulse(0 {vdd} 26.3n 0.2n 0.2n 22.8n 50n 5)
-rp2 p2_src p2 50
-vp1h p1h_src 0 pulse({vddh} 0 24.3n 0.2n 0.2n 26.8n 50n 5)
-rp1h p1h_src p1h 50
-vp2h p2h_src 0 pulse(0 {vddh} 26.3n 0.2n 0.2n 22.8n 50n 5)
-rp2h p2h_src p2h 50
+* Clock, phases and level shifters as in the modulator. The run starts inside phase 1 of
+* half-period 0, so that every plate b sits on a summing node at the operating point. After five
+* periods CLK stays high, which holds phase 1 of half-period 10 for 100 ns to give the final value.
+vclk clk_src 0 pulse({vdd} 0 23.5n 0.2n 0.2n 24.8n 50n 5)
+rclk clk_src clk 50
+xclk clk p1e p2e p1 p2 cmpck ckr vdd 0 clkgen
+xls1 p1 p1h p1hb vdd vddh 0 levelshift
+xls2 p2 p2h p2hb vdd vddh 0 levelshift
 
 * normal mode
-vtsh tsh_src 0 0
-rtsh tsh_src tsh 50
-vtshb tshb_src 0 {vddh}
-rtshb tshb_src tshb 50
+xlsts 0 tsh tshb vdd vddh 0 levelshift
 
-* Code 0 while X1 climbs by 0.04 V a transfer, then code 6 from the gap before half-period 9.
+* Code 0 while X1 climbs by 0.04 V a transfer, then code 6 from the gap before half-period 9,
+* 2 ns after the CLK edge, when every DAC late phase is low at each corner.
 * The transfer of half-period 10 then carries -0.8 FS of input and a full DAC on both sides (-0.6 FS at X1).
-vd d_src 0 pulse(0 {vdd} 225n 0.2n 0.2n 1u 2u 1)
+vd d_src 0 pulse(0 {vdd} 225.5n 0.2n 0.2n 1u 2u 1)
 rd0 d_src d0 50
 rd1 d_src d1 50
 rd2 d_src d2 50
@@ -70,7 +64,12 @@ xload x1p x1n vcmx vcmx vcmx p1h p2h p1e p2e 0 sampler2
 .ic v(x1p)={vcmo_start} v(x1n)={vcmo_start} v(xint1.cmc)={vbn_start}
 .ic v(xint1.s1p)={vcmx_start} v(xint1.s1n)={vcmx_start}
 
-.save v(x1p) v(x1n) v(p1) v(xint1.s1p) v(vcmo) v(vbn) v(vcmx)
+* The clocks' latches start in phase 1, or the second operating point does not converge.
+.ic v(p1e)={vdd} v(p1)={vdd} v(p2e)=0 v(p2)=0
+.ic v(p1h)={vddh} v(xls1.xb)=0 v(xls1.x)={vddh} v(p2h)=0 v(xls2.xb)={vddh} v(xls2.x)=0
+.ic v(tsh)=0 v(xlsts.xb)={vddh} v(xlsts.x)=0
+
+.save v(x1p) v(x1n) v(p1e) v(p1h) v(xint1.p1d) v(xint1.s1p) v(vcmo) v(vbn) v(vcmx)
 
 .control
 op
@@ -83,14 +82,18 @@ alterparam vcmx_start = $&level
 reset
 tran 0.05n 351n
 
-* step from the gap before the transfer to the end of the held phase
+* Step from the gap before the transfer to the end of the held phase. The transfer starts when
+* the input plates' hv switches and the DAC's reference switches connect, on P1H.
 let xd = v(x1p) - v(x1n)
 let half = vsup / 2
-meas tran t_edge when v(p1)=$&half rise=last
-meas tran x_start find xd at=250.9n
+let halfh = vsuph / 2
+meas tran t_edge when v(p1h)=$&halfh rise=last
+meas tran t_early when v(p1e)=$&half rise=last
+let t_gap = t_early - 0.2n
+meas tran x_start find xd at=$&t_gap
 meas tran x_final find xd at=350.9n
-meas tran s1_cm find v(xint1.s1p) at=250.9n
-meas tran vcmx_level find v(vcmx) at=250.9n
+meas tran s1_cm find v(xint1.s1p) at=$&t_gap
+meas tran vcmx_level find v(vcmx) at=$&t_gap
 let band = 1e-3 * abs(x_final - x_start)
 let error = abs(xd - x_final)
 meas tran t_last when error=$&band cross=last

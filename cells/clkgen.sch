@@ -312,3 +312,29 @@ C {lab_pin.sym} 1100 1950 0 1 {name=l228 lab=CMPCK}
 C {lab_pin.sym} 1060 1980 0 0 {name=l229 lab=P2}
 C {lab_pin.sym} 1100 2010 0 1 {name=l230 lab=VSS}
 C {lab_pin.sym} 1100 1980 0 1 {name=l231 lab=VSS}
+T {Wire loads at 0.2 fF per um of routed Metal2} 0 2300 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2450 0 0 {name=CWCLK model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 2420 0 0 {name=lw0a sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 0 2480 0 0 {name=lw0b sig_type=std_logic lab=VSS}
+T {100 um from the macro edge} 40 2495 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 400 2450 0 0 {name=CWP1E model=cparasitic C=60f spiceprefix=X}
+C {lab_pin.sym} 400 2420 0 0 {name=lw1a sig_type=std_logic lab=P1E}
+C {lab_pin.sym} 400 2480 0 0 {name=lw1b sig_type=std_logic lab=VSS}
+T {300 um to both integrators} 440 2495 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 800 2450 0 0 {name=CWP2E model=cparasitic C=60f spiceprefix=X}
+C {lab_pin.sym} 800 2420 0 0 {name=lw2a sig_type=std_logic lab=P2E}
+C {lab_pin.sym} 800 2480 0 0 {name=lw2b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 2450 0 0 {name=CWP1 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 1200 2420 0 0 {name=lw3a sig_type=std_logic lab=P1}
+C {lab_pin.sym} 1200 2480 0 0 {name=lw3b sig_type=std_logic lab=VSS}
+T {250 um to the shifters and both DAC phase cells} 1240 2495 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 2450 0 0 {name=CWP2 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 1600 2420 0 0 {name=lw4a sig_type=std_logic lab=P2}
+C {lab_pin.sym} 1600 2480 0 0 {name=lw4b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 2450 0 0 {name=CWCMPCK model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 2000 2420 0 0 {name=lw5a sig_type=std_logic lab=CMPCK}
+C {lab_pin.sym} 2000 2480 0 0 {name=lw5b sig_type=std_logic lab=VSS}
+T {200 um along six comparators} 2040 2495 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 2450 0 0 {name=CWCKR model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 2400 2420 0 0 {name=lw6a sig_type=std_logic lab=CKR}
+C {lab_pin.sym} 2400 2480 0 0 {name=lw6b sig_type=std_logic lab=VSS}

@@ -115,3 +115,28 @@ C {lab_pin.sym} 2100 1030 0 1 {name=p81 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2060 1060 0 0 {name=p82 sig_type=std_logic lab=P1H}
 C {lab_pin.sym} 2100 1090 0 1 {name=p83 sig_type=std_logic lab=BBN}
 C {lab_pin.sym} 2100 1060 0 1 {name=p84 sig_type=std_logic lab=VSS}
+T {Wire loads at 0.2 fF per um of routed Metal2} 0 1300 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1450 0 0 {name=CWOUTP model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 1420 0 0 {name=lw0a sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 0 1480 0 0 {name=lw0b sig_type=std_logic lab=VSS}
+T {25 um stubs from the OTA} 40 1495 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 400 1450 0 0 {name=CWOUTN model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 400 1420 0 0 {name=lw1a sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 400 1480 0 0 {name=lw1b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 1450 0 0 {name=CWCMC model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 800 1420 0 0 {name=lw2a sig_type=std_logic lab=CMC}
+C {lab_pin.sym} 800 1480 0 0 {name=lw2b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 1450 0 0 {name=CWVCMO model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1200 1420 0 0 {name=lw3a sig_type=std_logic lab=VCMO}
+C {lab_pin.sym} 1200 1480 0 0 {name=lw3b sig_type=std_logic lab=VSS}
+T {stub off the bias line, whose run is in the bias cell} 1240 1495 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 1450 0 0 {name=CWVBN model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1600 1420 0 0 {name=lw4a sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1600 1480 0 0 {name=lw4b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 1450 0 0 {name=CWP1H model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2000 1420 0 0 {name=lw5a sig_type=std_logic lab=P1H}
+C {lab_pin.sym} 2000 1480 0 0 {name=lw5b sig_type=std_logic lab=VSS}
+T {50 um from the hv phase bus} 2040 1495 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 1450 0 0 {name=CWP2H model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2400 1420 0 0 {name=lw6a sig_type=std_logic lab=P2H}
+C {lab_pin.sym} 2400 1480 0 0 {name=lw6b sig_type=std_logic lab=VSS}

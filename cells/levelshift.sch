@@ -63,3 +63,16 @@ C {lab_pin.sym} 1100 190 0 1 {name=l36 lab=OUTB}
 C {lab_pin.sym} 1060 220 0 0 {name=l37 lab=X}
 C {lab_pin.sym} 1100 250 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 1100 220 0 1 {name=l39 lab=VSS}
+T {Wire loads at 0.2 fF per um of routed Metal2} 0 450 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=CWIN model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 570 0 0 {name=lw0a sig_type=std_logic lab=IN}
+C {lab_pin.sym} 0 630 0 0 {name=lw0b sig_type=std_logic lab=VSS}
+T {50 um from clkgen or the macro edge} 40 645 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 400 600 0 0 {name=CWOUT model=cparasitic C=70f spiceprefix=X}
+C {lab_pin.sym} 400 570 0 0 {name=lw1a sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 400 630 0 0 {name=lw1b sig_type=std_logic lab=VSS}
+T {350 um to both samplers, CMFBs and DAC phase cells} 440 645 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=CWOUTB model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 800 570 0 0 {name=lw2a sig_type=std_logic lab=OUTB}
+C {lab_pin.sym} 800 630 0 0 {name=lw2b sig_type=std_logic lab=VSS}
+T {150 um to the input sampler's test short} 840 645 0 0 0.15 0.15 {}

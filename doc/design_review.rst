@@ -65,8 +65,10 @@ First review
      - Decision and unit select finish inside the gap; every plate-a switch
        of the four branches closes on one late-phase edge after the DAC is
        valid (see also R2-2).
-     - int1_settle; a clkgen bench printing the gap and the select's arrival
-       is still to come
+     - int1_settle, driven by clkgen and the level shifters; the clkgen
+       bench prints the gap, the select margin and the skew between the
+       DAC's and the samplers' connect edges (rows late_phase_gap,
+       select_margin and charge_skew)
    * - DR7
      - Comparator signal pairs at OTA2's VCMO and threshold pairs at 0.600 V
        scale the thresholds by about 20 % at slow and cold.

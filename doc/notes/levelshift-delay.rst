@@ -31,8 +31,40 @@ and two-stage outputs from each node. The best balanced version reached
 starts a transfer and the falling edge only has to come before the other
 phase rises (1.8 ns to spare at slow).
 
+With the modulator's loads
+--------------------------
+
+The shifter's devices are unchanged, but its outputs now carry wire
+estimates (70 fF on OUT, 30 fF on OUTB, 10 fF on IN), and the clkgen bench
+loads P1H and P2H with everything they drive in the modulator: both samplers,
+both CMFBs and the hv sense devices of both dacphase cells. From P1 or P2 at
+half swing to P1H or P2H at half swing (clkgen bench, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rising
+     - Falling
+   * - typical
+     - 0.70 ns
+     - 1.10 ns
+   * - slow (ss, 1.08 V, 3.0 V, -40 C)
+     - 1.10 ns
+     - 1.54 ns
+   * - fast
+     - 0.57 ns
+     - 0.97 ns
+
+The shifter's delay no longer sets when a transfer starts, because the DAC's
+late phases now wait for P1H and P2H (design note on the DAC charge ahead of
+the signal charge). The falling edge still eats into the gap, which the clkgen
+bench holds above zero: the level-shifted phase falls 0.88 ns before the other
+phase's lv late phase rises at slow.
+
 Status
 ------
 
-Open. A shifter without the contention (for example a current-mirror or a
-pulsed pull-up) is the next thing to try.
+Open against the 1 ns budget at slow and cold, on both edges. A shifter
+without the contention (for example a current-mirror or a pulsed pull-up) is
+the next thing to try.

@@ -21,6 +21,7 @@ INP/INN --[sampler]--+--[ota+cmfb]--X1--[sampler2]--+--[ota+cmfb]--V--[quantizer
                      ^                                                     |
                      +---- unit select (comparator bit or FORCE_VAL) ------+
 CLK --> [clkgen] --> P1E P2E P1 P2 CMPCK CKR --> [levelshift] --> P1H P2H TSH (VDDH)
+P1 P2 and P1H P2H --> [dacphase], one per integrator --> P1D P2D (DAC reference plates)
 [bias] --> OTA bias voltages, VCMX, VCMO
 ```
 
