@@ -24,5 +24,7 @@ Fix
 
 The bench sets initial conditions on the phases (P1E and P1 high, P2E and P2
 low) and on each shifter's two latch nodes, which matches the state that CLK
-high selects. Both operating points then converge directly at every corner and
-temperature that int1_settle runs.
+high selects. Both operating points then converge at every corner and
+temperature that int1_settle runs, most of them after dynamic gmin stepping.
+At typical and -40 C the first one still needs the transient operating point,
+and the second converges.
