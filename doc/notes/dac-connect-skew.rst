@@ -134,3 +134,12 @@ At slow the early DAC step is gone from both summing nodes. At fast OTA1's
 step halves, but OTA2's does not change, so at fast something other than the
 skew moves OTA2's summing node at the connect edge (design note on OTA2's
 summing node at the connect edge).
+
+Not rerun
+---------
+
+After this change we ran clkgen and int1_settle at every corner, the two
+scratch copies of mod_dc above and ota_step at slow (0.097 %, met). int1_start
+at typical did not finish within 15 minutes and was stopped, so its figure is
+not checked. ota_dc, comp_offset, testmode and mod_dc through signoff were not
+rerun.
