@@ -25,23 +25,23 @@ C {lab_pin.sym} 20 0 0 1 {name=l3 lab=VSS}
 T {2u: tail switch, sets the integration current} 60 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=M1 l=0.5u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 1 {name=l4 lab=A}
-C {lab_pin.sym} 340 0 0 0 {name=l5 lab=VP}
+C {lab_pin.sym} 340 0 0 0 {name=l5 lab=VPI}
 C {lab_pin.sym} 380 30 0 1 {name=l6 lab=T}
 C {lab_pin.sym} 380 0 0 1 {name=l7 lab=VSS}
 T {16u/0.5u: 8 um2 per input device for offset} 420 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=M2 l=0.5u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 1 {name=l8 lab=B}
-C {lab_pin.sym} 700 0 0 0 {name=l9 lab=VN}
+C {lab_pin.sym} 700 0 0 0 {name=l9 lab=VNI}
 C {lab_pin.sym} 740 30 0 1 {name=l10 lab=T}
 C {lab_pin.sym} 740 0 0 1 {name=l11 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=M3 l=0.5u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 1 {name=l12 lab=A}
-C {lab_pin.sym} 1060 0 0 0 {name=l13 lab=TN}
+C {lab_pin.sym} 1060 0 0 0 {name=l13 lab=TNI}
 C {lab_pin.sym} 1100 30 0 1 {name=l14 lab=T}
 C {lab_pin.sym} 1100 0 0 1 {name=l15 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=M4 l=0.5u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 1 {name=l16 lab=B}
-C {lab_pin.sym} 1420 0 0 0 {name=l17 lab=TP}
+C {lab_pin.sym} 1420 0 0 0 {name=l17 lab=TPI}
 C {lab_pin.sym} 1460 30 0 1 {name=l18 lab=T}
 C {lab_pin.sym} 1460 0 0 1 {name=l19 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=M5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -347,3 +347,68 @@ C {lab_pin.sym} 740 2170 0 1 {name=l248 lab=L3_S}
 C {lab_pin.sym} 700 2200 0 0 {name=l249 lab=Q2}
 C {lab_pin.sym} 740 2230 0 1 {name=l250 lab=VSS}
 C {lab_pin.sym} 740 2200 0 1 {name=l251 lab=VSS}
+C {sg13g2_pr/rppd.sym} 0 2420 0 0 {name=RFVP w=0.5u l=25.2u body=VSS b=0 m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 0 2390 0 0 {name=l300 lab=VP}
+C {lab_pin.sym} 0 2450 0 0 {name=l301 lab=VPI}
+T {25.2u: 13 kohm, about 3.5 ns with CF and the gate, long against the decision, short against a half-period} 60 2465 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 360 2420 0 0 {name=CFVP w=11.5e-6 l=11.5e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 360 2390 0 0 {name=l302 lab=VPI}
+C {lab_pin.sym} 360 2450 0 0 {name=l303 lab=VSS}
+T {200 fF on every gate: each input takes its own kick, alike on all four} 420 2465 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 2420 0 0 {name=RFVN w=0.5u l=25.2u body=VSS b=0 m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 720 2390 0 0 {name=l304 lab=VN}
+C {lab_pin.sym} 720 2450 0 0 {name=l305 lab=VNI}
+C {sg13g2_pr/cap_cmim.sym} 1080 2420 0 0 {name=CFVN w=11.5e-6 l=11.5e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1080 2390 0 0 {name=l306 lab=VNI}
+C {lab_pin.sym} 1080 2450 0 0 {name=l307 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1440 2420 0 0 {name=RFTP w=0.5u l=25.2u body=VSS b=0 m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 1440 2390 0 0 {name=l308 lab=TP}
+C {lab_pin.sym} 1440 2450 0 0 {name=l309 lab=TPI}
+C {sg13g2_pr/cap_cmim.sym} 1800 2420 0 0 {name=CFTP w=11.5e-6 l=11.5e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1800 2390 0 0 {name=l310 lab=TPI}
+C {lab_pin.sym} 1800 2450 0 0 {name=l311 lab=VSS}
+C {sg13g2_pr/rppd.sym} 2160 2420 0 0 {name=RFTN w=0.5u l=25.2u body=VSS b=0 m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 2160 2390 0 0 {name=l312 lab=TN}
+C {lab_pin.sym} 2160 2450 0 0 {name=l313 lab=TNI}
+C {sg13g2_pr/cap_cmim.sym} 2520 2420 0 0 {name=CFTN w=11.5e-6 l=11.5e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2520 2390 0 0 {name=l314 lab=TNI}
+C {lab_pin.sym} 2520 2450 0 0 {name=l315 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 2640 0 0 {name=CW1 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 0 2610 0 0 {name=l316 lab=VP}
+C {lab_pin.sym} 0 2670 0 0 {name=l317 lab=VSS}
+T {wire at 0.15 fF/um: OUT2 share, 220 um over six cells} 60 2685 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 360 2640 0 0 {name=CW2 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 360 2610 0 0 {name=l318 lab=VN}
+C {lab_pin.sym} 360 2670 0 0 {name=l319 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 720 2640 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 720 2610 0 0 {name=l320 lab=TP}
+C {lab_pin.sym} 720 2670 0 0 {name=l321 lab=VSS}
+T {tap line share} 780 2685 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1080 2640 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1080 2610 0 0 {name=l322 lab=TN}
+C {lab_pin.sym} 1080 2670 0 0 {name=l323 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1440 2640 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1440 2610 0 0 {name=l324 lab=CMPCK}
+C {lab_pin.sym} 1440 2670 0 0 {name=l325 lab=VSS}
+T {strobe trunk share, 200 um over six cells} 1500 2685 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 2640 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1800 2610 0 0 {name=l326 lab=CKR}
+C {lab_pin.sym} 1800 2670 0 0 {name=l327 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 2860 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 2830 0 0 {name=l328 lab=FEN}
+C {lab_pin.sym} 0 2890 0 0 {name=l329 lab=VSS}
+T {select lines from the logic, 130 um} 60 2905 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 360 2860 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 360 2830 0 0 {name=l330 lab=FVAL}
+C {lab_pin.sym} 360 2890 0 0 {name=l331 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 720 2860 0 0 {name=CW9 model=cparasitic C=60f spiceprefix=X}
+C {lab_pin.sym} 720 2830 0 0 {name=l332 lab=D}
+C {lab_pin.sym} 720 2890 0 0 {name=l333 lab=VSS}
+T {to the three DAC branches, 400 um} 780 2905 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1080 2860 0 0 {name=CW10 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1080 2830 0 0 {name=l334 lab=Q1}
+C {lab_pin.sym} 1080 2890 0 0 {name=l335 lab=VSS}
+T {to the logic, 130 um} 1140 2905 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1440 2860 0 0 {name=CW11 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1440 2830 0 0 {name=l336 lab=Q2}
+C {lab_pin.sym} 1440 2890 0 0 {name=l337 lab=VSS}

@@ -63,3 +63,33 @@ C {lab_pin.sym} 1800 250 0 0 {name=l27 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2160 220 0 0 {name=C7 w=20e-6 l=20e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2160 190 0 0 {name=l28 lab=TM5}
 C {lab_pin.sym} 2160 250 0 0 {name=l29 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 440 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 0 410 0 0 {name=lw0 lab=VREFP}
+C {lab_pin.sym} 0 470 0 0 {name=lw1 lab=VSS}
+T {wire at 0.15 fF/um: reference bus, 200 um} 60 485 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 360 440 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 360 410 0 0 {name=lw2 lab=VREFN}
+C {lab_pin.sym} 360 470 0 0 {name=lw3 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 720 440 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 720 410 0 0 {name=lw4 lab=VMID}
+C {lab_pin.sym} 720 470 0 0 {name=lw5 lab=VSS}
+T {to the second CMFB, 130 um} 780 485 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1080 440 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1080 410 0 0 {name=lw6 lab=TP5}
+C {lab_pin.sym} 1080 470 0 0 {name=lw7 lab=VSS}
+T {taps to the comparator column, 60 um each} 1140 485 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1440 440 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1440 410 0 0 {name=lw8 lab=TP3}
+C {lab_pin.sym} 1440 470 0 0 {name=lw9 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1800 440 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1800 410 0 0 {name=lw10 lab=TP1}
+C {lab_pin.sym} 1800 470 0 0 {name=lw11 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2160 440 0 0 {name=CW7 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2160 410 0 0 {name=lw12 lab=TM1}
+C {lab_pin.sym} 2160 470 0 0 {name=lw13 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2520 440 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2520 410 0 0 {name=lw14 lab=TM3}
+C {lab_pin.sym} 2520 470 0 0 {name=lw15 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2880 440 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2880 410 0 0 {name=lw16 lab=TM5}
+C {lab_pin.sym} 2880 470 0 0 {name=lw17 lab=VSS}
