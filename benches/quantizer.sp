@@ -3,7 +3,7 @@ quantizer: effective thresholds of the six comparators driven by integrator 2
 .include spice/quantizer.spice
 
 .param tclk=50n
-.param nhalf=52
+.param nhalf=51
 .csparam vsup={vdd}
 .csparam nstrobe={nhalf - 1}
 
@@ -30,12 +30,13 @@ xls2 p2 p2h p2hb vdd vddh 0 levelshift
 xbias vdd 0 vbp vbpc vbnc vbn vcmx vcmo bias
 
 * X1 from OTA1's output, about 500 ohm and 1 pF, at VCMO. A transfer moves OUT2 by about 1.5 times
-* the X1 difference, less OTA2's leak of about 0.45 % of OUT2, and shows two strobes later. The sweep
-* climbs in 5 mV steps through 30 mV around every design threshold and in two larger steps between.
-vx1 x1d 0 pwl(0 -0.87m 40n -0.87m 40.2n 15.83m 65n 15.83m 65.2n 2.58m 215n 2.58m
-+ 215.2n 22.7m 265n 22.7m 265.2n 2.88m 415n 2.88m 415.2n 23m 465n 23m 465.2n 3.18m 615n 3.18m
-+ 615.2n 23.3m 665n 23.3m 665.2n 3.48m 815n 3.48m 815.2n 23.6m 865n 23.6m 865.2n 3.78m 1015n 3.78m
-+ 1015.2n 23.9m 1065n 23.9m 1065.2n 4.08m 1215n 4.08m 1215.2n 17.5m)
+* the X1 difference, less OTA2's leak of about 0.45 % of OUT2, and shows two strobes later. OUT2
+* passes each design threshold in 5 mV steps over 30 mV, with two larger steps between windows.
+* The outer thresholds come last, when OUT2's common mode has had longest to settle.
+vx1 x1d 0 pwl(0 -0.21m 40n -0.21m 40.2n 3.18m 215n 3.18m 215.2n 23.3m 265n 23.3m
++ 265.2n 3.48m 415n 3.48m 415.2n 23.6m 465n 23.6m 465.2n 3.78m 615n 3.78m
++ 615.2n -99.7m 665n -99.7m 665.2n -3.78m 815n -3.78m 815.2n 133.1m 865n 133.1m
++ 865.2n 4.08m 1015n 4.08m 1015.2n -166.2m 1065n -166.2m 1065.2n -4.08m 1215n -4.08m 1215.2n 0)
 bx1p x1p_src 0 v = v(vcmo) + v(x1d) / 2
 bx1n x1n_src 0 v = v(vcmo) - v(x1d) / 2
 rx1p x1p_src x1p 500
@@ -72,11 +73,11 @@ cq25 q25 0 5f
 .option rshunt=1e12
 .option klu reltol=1e-3
 
-* Start 40 mV below the lowest threshold with CMC at the bias cell's VBN, near where the CMFB
+* Start 20 mV below the -50 mV threshold with CMC at the bias cell's VBN, near where the CMFB
 * settles. The common mode heals by only about 5 % a half-period, and each millivolt that OUT2's
 * common mode sits off VMID moves the outer thresholds by up to two, so a guessed CMC such as
 * 0.36 V spoils the whole sweep. At fast it still starts 20 mV low.
-.ic v(x1p)={0.54 * vdd} v(x1n)={0.54 * vdd} v(out2p)=0.455 v(out2n)=0.745
+.ic v(x1p)={0.54 * vdd} v(x1n)={0.54 * vdd} v(out2p)=0.565 v(out2n)=0.635
 .ic v(xint2.s2p)={0.25 * vdd} v(xint2.s2n)={0.25 * vdd} v(xint2.cmc)={vbn_start}
 
 .save v(out2p) v(out2n) v(vmid) v(cmpck) v(vbn)
@@ -157,7 +158,7 @@ end
 
 * The threshold lies between the highest OUT2 read as 0 and the lowest read as 1. Where the two
 * overlap the decision is smeared, and the error counts the far edge of the overlap. A threshold
-* beyond the sweep reads as the sweep's end, 40 mV past the outer design values.
+* beyond its window reads as the window's far end or beyond.
 let use = vector(n) ge 3
 let design = 0.1 * vector(6) - 0.25
 let worst = 0
