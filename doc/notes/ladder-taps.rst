@@ -10,12 +10,10 @@ each resistor, the lengths are not in the ratio of the units; they were
 trimmed in simulation until every tap landed within 0.2 mV of its nominal
 voltage.
 
-Each tap has a 20 x 20 um cap_cmim (about 0.6 pF) to VSS. It takes the
-input kickback of the two comparators on the tap, and it recovers to within
-0.2 mV before the next strobe. Because the comparator's outer threshold
-depends on how the signal pair's source compares with a tap (see
-comparator-kickback.rst), this capacitor is part of the threshold and must
-not be changed alone.
+Each tap has a 20 x 20 um cap_cmim (about 0.6 pF) to VSS. It holds the tap
+against the part of the kickback of its two comparators that passes their
+13 kohm input resistors. Each tap line also carries 10 fF of estimated wire
+to the comparator column.
 
 Tap voltages from the operating point with ideal 0.9 V and 0.3 V references:
 

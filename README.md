@@ -41,6 +41,7 @@ slow and fast corners in that order.
 | bias_startup | at most 2 % | 0, 0 and 0 % (15.03 uA unit finger at typical) | bias_start | met |
 | int1_settling | at most 20 ns | 9.4 / 13.5, 11.5 / 15.8 and 8.0 / 12.0 ns at -40 / 125 C | int1_settle | met |
 | comparator_offset | sigma at most 8 mV | 3.99, 3.84 and 4.55 mV over 30 samples | comp_offset | met |
+| effective_thresholds (the project's own) | at most 10 mV | 5.0, 9.6 and 5.3 mV (signoff sim, not yet in a CI run) | quantizer | met |
 | testmode_reading | at most 0.2 % of a unit | 0.192 / 0.015, 0.032 / 0.289 and 0.125 / 0.078 % (sample 1 / 2) | testmode, 2 samples | not met at slow, pending |
 | int1_startup (the project's own) | at most 20 mV | 4.7, 4.5 and 6.1 mV | int1_start | met |
 | model_agreement | at most 0.5 %FS | not built | mod_dc | pending |
