@@ -90,8 +90,8 @@ values with the quantizer bench, which at the time swept from the lowest
 threshold upwards (scratch copies of the bench for the first two rows,
 signoff sim for the rest, schematic). Runs before that had OUT2's common mode
 up to 100 mV off VMID because CMC started from a guess, so only runs with CMC
-started at VBN are listed
-(see the note "OUT2 common mode at the start of a run").
+started at VBN are listed (see the note "OUT2 common mode at the start of a
+run").
 
 .. list-table::
    :header-rows: 1
@@ -124,8 +124,8 @@ started at VBN are listed
 With 96 fF the local kick took the gates' common mode from 0.60 V down to
 about 0.47 V during the decision, into weak inversion, where the outer
 thresholds drift inwards and react strongly to any common-mode difference
-between OUT2 and the taps. Doubling the capacitor halves that kick, and the
-shorter resistor keeps the time constant.
+between OUT2 and the taps. Doubling the capacitor roughly halves that kick, and
+the shorter resistor keeps the time constant.
 
 Fix
 ---
@@ -221,7 +221,9 @@ the slow corner's 10 mV margin unproven until mod_dc starts from a settled
 common mode.
 
 The mean codes converted within 0.297 %FS (slow, 0.8 FS) and 0.019 %FS (fast,
--0.7 FS), and the supply power was 1.21 mW and 1.49 mW.
+-0.7 FS), and the supply power was 1.21 mW and 1.49 mW. mod_dc itself at
+typical and 0.1 FS (signoff sim, schematic) converted within 0.025 %FS at
+1.39 mW.
 
 Cause and fix
 -------------
