@@ -69,21 +69,17 @@ xload x1p x1n vcmx vcmx vcmx p1h p2h p1e p2e 0 sampler2
 .ic v(p1h)={vddh} v(xls1.xb)=0 v(xls1.x)={vddh} v(p2h)=0 v(xls2.xb)={vddh} v(xls2.x)=0
 .ic v(tsh)=0 v(xlsts.xb)={vddh} v(xlsts.x)=0
 
-* The first operating point, which only reads the bias levels, gets the same start; without it
-* Newton lost the latches at typical and -40 C once the array was extracted.
-.nodeset v(p1e)={vdd} v(p1)={vdd} v(p2e)=0 v(p2)=0
-.nodeset v(p1h)={vddh} v(xls1.xb)=0 v(xls1.x)={vddh} v(p2h)=0 v(xls2.xb)={vddh} v(xls2.x)=0
-.nodeset v(tsh)=0 v(xlsts.xb)={vddh} v(xlsts.x)=0
-
 .save v(x1p) v(x1n) v(p1e) v(p1h) v(xint1.p1d) v(xint1.s1p) v(vcmo) v(vbn) v(vcmx)
 
 .control
-op
-let level = v(vcmo)
+* The bias levels come from a transient's first point, whose operating point holds the clock
+* latches by .ic; a plain op loses them at typical and -40 C and then has nothing to read.
+tran 0.05n 0.5n
+let level = v(vcmo)[0]
 alterparam vcmo_start = $&level
-let level = v(vbn)
+let level = v(vbn)[0]
 alterparam vbn_start = $&level
-let level = v(vcmx)
+let level = v(vcmx)[0]
 alterparam vcmx_start = $&level
 reset
 tran 0.05n 351n

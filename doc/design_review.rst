@@ -149,3 +149,107 @@ Second review
        A loop script of the plan's equations (4000 half-periods, ideal blocks)
        gave -1.04 % FS at 0.8 FS with the resonator and 0.00 % FS without.
      - mod_dc at 0.8 FS; the model's SNDR row, still to come
+
+Review of the first landing
+---------------------------
+
+The third review read the built netlists, the benches and the CI set-up, and
+ran the whole modulator at slow and fast with its internal nodes saved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - Comparator kickback pulled OTA2's outputs down by up to 0.26 V in
+       common mode at the strobe and scaled the loop's thresholds by about
+       1.8. comp_offset feeds the signal pair from a tap-like source and
+       cannot see it.
+     - blocks sndr
+     - Each of the comparator's four input gates sits behind 13 kohm (rppd)
+       and 200 fF (cap_cmim), so every gate takes its kick on its own
+       capacitor and the kicks cancel at a trip point.
+     - quantizer bench (OTA2 with its CMFB, sampler and DAC driving the
+       ladder and all six comparators at clkgen's strobe), the project's row
+       effective_thresholds; mod_dc at slow and fast with OUT2 saved, once
+       (design note on the kickback)
+   * - R3-2
+     - The DAC's reference plates connected about 1 ns before the samplers'
+       hv plates at slow, so OTA2's summing node jumped by 0.11 V.
+     - risks int1_settling, dc_tracking
+     - The dacphase cell makes each DAC's late phase wait for the
+       level-shifted one (an hv nMOS senses P1H on the lv side).
+     - clkgen bench, rows late_phase_gap, select_margin and charge_skew;
+       int1_settle driven by clkgen and the level shifters. With the
+       extracted array the b1 branch's pMOS reference gate lags by 0.47 ns
+       at slow, so charge_skew is still missed there (signoff/pending)
+   * - R3-3
+     - After the resonator was dropped the SNDR row has only the noise
+       budget's 2.8 dB. Six thresholds at 8 mV sigma with a tone whose HD2
+       falls at the band edge missed 62 dB in 6 of 60 draws of a loop script.
+     - risks sndr
+     - The model bench places its tone so that HD2 or HD3 falls near the band
+       edge and takes each threshold's mean and spread from the quantizer and
+       comparator benches of its own sample.
+     - the model's sndr row, still to come
+   * - R3-4
+     - The floating branches carry OTA1's input offset to the input about
+       2.08 times, so with 1.6 mV of offset sigma about one sample in six
+       reads past 1 % FS at 0.8 FS.
+     - risks dc_tracking on silicon
+     - Budget the offset with the factor, and run mod_dc at 0.8 FS in three
+       mismatch samples once, outside CI. Sample 1 read 1.34 % FS, so OTA1's
+       input pair and top sources are still to be sized for offset.
+     - ``make dc-records`` (records/dc_records.toml), recorded in the design
+       note on the DC records; listed in signoff/pending
+   * - R3-5
+     - At the plan's own targets CI needs about 51 minutes on 8 cores, and at
+       the first landing's costs about 95, against a limit of 120. The
+       testmode runs (306 half-periods, 61 to 67 minutes) were the long pole.
+     - blocks landing
+     - Measured with ngspice rusage. ngspice lowered trtol to 1 wherever the
+       logic's XSPICE devices sit, and testmode now sets xtrtol=7; the
+       reading is incremental (228 half-periods). Lifting the 0.25 ns step
+       limit stopped every run at a falling clock edge, so it stays.
+     - CI wall time and minutes per bench in the README; the design note on
+       the clock-edge stop
+   * - R3-6
+     - Near full scale X1 outgrows OTA1's swing, and mod_dc's window misses
+       by 0.6 % FS at 0.95 FS in the ideal loop.
+     - risks the input range
+     - One transistor point at +0.95 and -0.95 FS at the slow corner, once,
+       outside CI; the datasheet will state the range that holds.
+     - ``make dc-records``: 0.30 and 0.33 % FS at slow
+   * - R3-7
+     - ``make convert`` ran 14.5 minutes without saying so and ended with
+       make Error 1 because model_agreement printed no figure.
+     - blocks the first user
+     - The target says how long it takes before it starts, prints the
+       conversion's figures and rows, and exits 0 once they are printed.
+     - ``make convert VIN=0.1`` on the schematic at typical: 10.6 minutes,
+       0.025 % FS, 1.377 mW, exit 0
+   * - R3-8
+     - No estimated wire loads on comparator, clkgen, levelshift, ladder and
+       cmfb nets that leave the cell.
+     - risks int1_settling and the gap
+     - cparasitic on each such net with its length in a comment, at 0.15 to
+       0.2 fF per um. Integrator 1's DAC array is now simulated from its
+       extracted layout, whose port nets carry 3 to 8 times the schematic's
+       old estimates (S1P and S1N about 105 fF).
+     - the benches that load those nets; int1_settle on the extracted array
+   * - R3-9
+     - The charge bench integrated one pair of transfers, so it carried that
+       half-period's virtual-ground error, while the reading averaged 256
+       half-periods. At slow sample 2 the miss was 0.289 % of a unit.
+     - risks testmode_reading
+     - The reading's own scatter (0.063 % rms, 0.167 % worst in the model)
+       was most of the budget. The reading is now incremental, with both
+       integrators reset at the start of each chop state (0.023 % rms,
+       0.056 % worst), and the charge bench integrates each state's whole
+       window.
+     - testmode at typical, slow and fast in two samples; ``make logic-sim``
