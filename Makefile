@@ -94,3 +94,23 @@ dc-records: netlists logic
 
 layout-picture: build/layout/dac_array.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/dac_array_layout.png
+
+# Short block benches once at the crossings of the ranges, outside CI, failures kept.
+# The whole-modulator benches are left out, and signoff sim runs at most two simulations at once.
+# int1_start goes last because one of its runs takes about ten times as long as any other.
+CROSSINGS := ota_dc ota_step bias_start int1_settle comp_offset
+DAC_CROSSINGS := slow_cold,fast_hot_low,slow_bcs,fast_wcs
+
+define crossing
+signoff sim $(1) $(2) -j 2 $(3) --out build/records/crossings/$(2) > build/records/crossings-$(2).log 2>&1; \
+grep -E '^row ' build/records/crossings-$(2).log || tail -n 5 build/records/crossings-$(2).log;
+endef
+
+.PHONY: crossings
+crossings: netlists layout
+	@mkdir -p build/records
+	@start=$$(date +%s); \
+	$(foreach bench,$(CROSSINGS),$(call crossing,records/crossings.toml,$(bench))) \
+	$(call crossing,records/crossings_dac.toml,dac_units,--corner $(DAC_CROSSINGS)) \
+	$(call crossing,records/crossings.toml,int1_start) \
+	echo "crossings: $$(( $$(date +%s) - start )) s"
