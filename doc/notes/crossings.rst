@@ -113,7 +113,7 @@ int1_start cm_error_mv at most 20 mV, comp_offset offset_mv sigma at most
      - 0.106
      - 0
      - 13.83
-     - not run
+     - 3.72
      - 5.65
      - 0.019
    * - fast_hot_low_3v6
@@ -145,7 +145,7 @@ int1_start cm_error_mv at most 20 mV, comp_offset offset_mv sigma at most
      - 0.095
      - 0
      - 15.83
-     - not run
+     - 5.39
      - 3.81
      - 0.041
    * - fast_wcs_3v6
@@ -166,7 +166,11 @@ dac_units were then run by the same commands with ``-j 1``, next to the one
 int1_start run that was left (slow_cold_3v6), and the target now runs
 int1_start last. The int1_start figure at slow_cold_3v6 was read from that
 run's own log (cm_error_mv = 4.3735, out_cm_error_mv = 4.6596), because the
-signoff sim around it had been stopped and printed no row.
+signoff sim around it had been stopped and printed no row. Once the short
+benches were done, int1_start was run with ``signoff sim
+records/crossings.toml int1_start -j 1 --corner fast_hot_low_3v0 --out
+build/records/crossings/int1_start_hot``, which took 17.5 minutes, and by
+the same command at fast_wcs_3v0 (18 minutes, the two runs side by side).
 
 comp_offset ran its 10 mismatch samples at the four 3.0 V crossings alone,
 because the comparator and the ladder have no VDDH pin and a 3.6 V twin
@@ -217,11 +221,14 @@ lists it.
 What was not run
 ----------------
 
-int1_start ran at slow_cold_3v6 alone. Its run at slow_cold_3v0 was
-stopped. That crossing is the sign-off slow corner, where CI gives 4.5 mV.
-The other six crossings were not run, because at 22 minutes a run they did
-not fit in the time this record had. They are the first thing to run when
-the record is made again.
+int1_start ran at slow_cold_3v6, fast_hot_low_3v0 and fast_wcs_3v0 alone.
+Its run at slow_cold_3v0 was stopped unfinished. That crossing is the
+sign-off slow corner, where CI gives 4.5 mV. The other four crossings
+were not run, because at 17 to 22 minutes a run they did not fit in the
+time this record had. They are the first thing to run when the record is
+made again. At fast_hot_low_3v0 the outputs' common mode sits 9.4 mV above
+VCMO (out_cm_error_mv), against 4.7 mV at slow_cold_3v6. That figure has no
+row.
 
 The whole-modulator benches (mod_dc and testmode) were left out, as they
 are too long for a record of short benches. The comparator, the quantizer,
@@ -254,9 +261,9 @@ Time taken
      - 2
      - 0.9 min
    * - int1_start
-     - 1 finished, 1 stopped
+     - 3 finished, 1 stopped
      - 2
-     - 22 min for the finished run
+     - 17.5 to 22 min a run
    * - int1_settle
      - 8
      - 1
@@ -270,6 +277,7 @@ Time taken
      - 1
      - 5.0 min
 
-The record took 46 minutes of wall time, from 01:58 to 02:44 UTC. The
+The short benches took 46 minutes of wall time, from 01:58 to 02:44 UTC,
+and the last int1_start runs went on to 03:01. The
 machine was shared with other simulations throughout, so the times are
 those of a loaded machine.
