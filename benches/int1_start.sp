@@ -3,22 +3,23 @@ int1_start: first integrator starting from zero supply, without initial conditio
 
 .csparam vsup={vdd}
 
-* supplies ramp from zero in 1 us
+* Supplies, references and input ramp from zero in 1 us. With the references already up at
+* zero supply the first operating point failed at slow once dacphase was in.
 vdd vdd 0 pwl(0 0 1u {vdd})
 vddh vddh 0 pwl(0 0 1u {vddh})
-vrp vrp_src 0 0.9
+vrp vrp_src 0 pwl(0 0 1u 0.9)
 rrp vrp_src vrefp 20
 crp vrefp 0 100p
-vrn vrn_src 0 0.3
+vrn vrn_src 0 pwl(0 0 1u 0.3)
 rrn vrn_src vrefn 20
 crn vrefn 0 100p
-vcm vcm_src 0 0.6
+vcm vcm_src 0 pwl(0 0 1u 0.6)
 rcm vcm_src vcmi 20
 ccm vcmi 0 100p
 
 * zero differential input through the source's 1 kohm
-vinp inp_src 0 0.6
-vinn inn_src 0 0.6
+vinp inp_src 0 pwl(0 0 1u 0.6)
+vinn inn_src 0 pwl(0 0 1u 0.6)
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 
@@ -41,6 +42,9 @@ cs2p s2p 0 1p
 cs2n s2n 0 1p
 
 .save v(xint1.s1p) v(xint1.s1n) v(vcmx) v(x1p) v(x1n) v(vcmo)
+* KLU and reltol 1e-3, as in the whole-modulator benches: the 7 us ramp took 17 to 22 minutes
+* of one core at the default options
+.option klu reltol=1e-3
 .tran 25n 7u
 
 .control
