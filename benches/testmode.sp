@@ -33,15 +33,19 @@ adac [dts dtrst dfe5 dfe4 dfe3 dfe2 dfe1 dfe0 dfv5 dfv4 dfv3 dfv2 dfv1 dfv0 ddon
 + r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0] tovolts
 .model tovolts dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 
-* channel current of the pair's virtual-ground switches, for the charge bench
-.save @n.xdut.xint1.xdac.xmsap2.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.xmsap2.nsg13_lv_nmos[sdint]
-.save @n.xdut.xint1.xdac.xmsbp2.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.xmsbp2.nsg13_lv_nmos[sdint]
-.save @n.xdut.xint1.xdac.xmsan2.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.xmsan2.nsg13_lv_nmos[sdint]
-.save @n.xdut.xint1.xdac.xmsbn2.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.xmsbn2.nsg13_lv_nmos[sdint]
-.save @n.xdut.xint1.xdac.xmsap3.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.xmsap3.nsg13_lv_nmos[sdint]
-.save @n.xdut.xint1.xdac.xmsbp3.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.xmsbp3.nsg13_lv_nmos[sdint]
-.save @n.xdut.xint1.xdac.xmsan3.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.xmsan3.nsg13_lv_nmos[sdint]
-.save @n.xdut.xint1.xdac.xmsbn3.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.xmsbn3.nsg13_lv_nmos[sdint]
+* Channel current of the pair's virtual-ground switches, for the charge bench. Integrator 1's
+* array is simulated from its extraction, where Magic numbers the devices and puts the
+* summing node on the drain: x53, x28, x78 and x197 are unit 2's XMSAP2, XMSBP2, XMSAN2 and
+* XMSBN2, and x52, x9, x174 and x196 unit 3's. A changed layout renumbers them, and the run
+* then stops on the missing vectors.
+.save @n.xdut.xint1.xdac.x53.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x53.nsg13_lv_nmos[sdint]
+.save @n.xdut.xint1.xdac.x28.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x28.nsg13_lv_nmos[sdint]
+.save @n.xdut.xint1.xdac.x78.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x78.nsg13_lv_nmos[sdint]
+.save @n.xdut.xint1.xdac.x197.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x197.nsg13_lv_nmos[sdint]
+.save @n.xdut.xint1.xdac.x52.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x52.nsg13_lv_nmos[sdint]
+.save @n.xdut.xint1.xdac.x9.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x9.nsg13_lv_nmos[sdint]
+.save @n.xdut.xint1.xdac.x174.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x174.nsg13_lv_nmos[sdint]
+.save @n.xdut.xint1.xdac.x196.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x196.nsg13_lv_nmos[sdint]
 .save v(xdut.d2) v(xdut.d3) v(fe2) v(fe3) v(fv2) v(fv3)
 .save v(trst) v(done) v(r15) v(r14) v(r13) v(r12) v(r11) v(r10) v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0)
 
@@ -62,14 +66,15 @@ meas tran release1 when v(trst)=$&half fall=1
 meas tran release2 when v(trst)=$&half fall=2
 let end1 = release1 + 2.4e-6
 let end2 = release2 + 2.4e-6
-let i_unit2 = @n.xdut.xint1.xdac.xmsap2.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsap2.nsg13_lv_nmos[sdint]
-let i_unit2 = i_unit2 + @n.xdut.xint1.xdac.xmsbp2.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsbp2.nsg13_lv_nmos[sdint]
-let i_unit2 = i_unit2 - @n.xdut.xint1.xdac.xmsan2.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsan2.nsg13_lv_nmos[sdint]
-let i_unit2 = i_unit2 - @n.xdut.xint1.xdac.xmsbn2.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsbn2.nsg13_lv_nmos[sdint]
-let i_unit3 = @n.xdut.xint1.xdac.xmsap3.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsap3.nsg13_lv_nmos[sdint]
-let i_unit3 = i_unit3 + @n.xdut.xint1.xdac.xmsbp3.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsbp3.nsg13_lv_nmos[sdint]
-let i_unit3 = i_unit3 - @n.xdut.xint1.xdac.xmsan3.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsan3.nsg13_lv_nmos[sdint]
-let i_unit3 = i_unit3 - @n.xdut.xint1.xdac.xmsbn3.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.xmsbn3.nsg13_lv_nmos[sdint]
+* each switch's drain current flows from its summing node into plate b
+let i_unit2 = 0 - @n.xdut.xint1.xdac.x53.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x53.nsg13_lv_nmos[sdint]
+let i_unit2 = i_unit2 - @n.xdut.xint1.xdac.x28.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x28.nsg13_lv_nmos[sdint]
+let i_unit2 = i_unit2 + @n.xdut.xint1.xdac.x78.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x78.nsg13_lv_nmos[sdint]
+let i_unit2 = i_unit2 + @n.xdut.xint1.xdac.x197.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x197.nsg13_lv_nmos[sdint]
+let i_unit3 = 0 - @n.xdut.xint1.xdac.x52.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x52.nsg13_lv_nmos[sdint]
+let i_unit3 = i_unit3 - @n.xdut.xint1.xdac.x9.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x9.nsg13_lv_nmos[sdint]
+let i_unit3 = i_unit3 + @n.xdut.xint1.xdac.x174.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x174.nsg13_lv_nmos[sdint]
+let i_unit3 = i_unit3 + @n.xdut.xint1.xdac.x196.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x196.nsg13_lv_nmos[sdint]
 meas tran q_unit2_state1 integ i_unit2 from=$&release1 to=$&end1
 meas tran q_unit2_state2 integ i_unit2 from=$&release2 to=$&end2
 meas tran q_unit3_state1 integ i_unit3 from=$&release1 to=$&end1

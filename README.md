@@ -64,9 +64,21 @@ Two commands do all the set-up on a fresh machine and run the work:
 | `make test` | builds the netlists and the logic, runs the measurement scripts' tests, then `signoff run` on every configuration in signoff/; this is the command that `.ci/run` calls |
 
 Both need the tools of the machine's EDA image: ngspice 45, xschem, Icarus
-Verilog, tclsh and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`).
-`make logic-sim` runs the test-mode logic around the real-number model over
-many random unit errors.
+Verilog, tclsh, Magic, Netgen, KLayout and the IHP SG13G2 kit under `PDK_ROOT`
+(default `/opt/pdk`). Other targets run what CI does not:
+
+| Command | What it does |
+|---|---|
+| `make layout` | draws integrator 1's DAC array with Magic into build/layout/ |
+| `make logic-sim` | the test-mode logic around the real-number model over 200 random unit errors |
+| `make dc-records` | mod_dc at 0.8 FS in three mismatch samples and at +-0.95 FS at slow (records/dc_records.toml) |
+| `make crossings` | each block's short bench at the crossings of the ranges (records/crossings.toml) |
+
+The test mode reads one unit against another as an incremental converter:
+each of its two chop states resets both integrators through the intreset
+cells, then weights 96 half-periods of the free units' codes with a falling
+window. The design note on the incremental reading gives the sequence and
+its scatter.
 
 ## Sign-off
 
@@ -97,6 +109,8 @@ row names fewer.
 | tests/ | tests of the measurement scripts |
 | doc/ | design review, design notes and the failures met, with cause and fix |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
+| records/ | configurations of the runs made outside CI |
+| tests/faults/ | the planted faults, each a patch that signoff applies to a copy |
 
 ## Drawn layout
 
@@ -104,8 +118,9 @@ Integrator 1's DAC array is drawn (`make layout`) and signed off on its own
 by signoff/dac_array.toml: zero DRC errors in the kit's KLayout deck, an LVS
 match, and the row dac_unit_spread on the extracted netlist. That row is the
 project's own. Its figures and the floorplan are in the design note on the
-array's layout. The whole-modulator benches still simulate the array's
-schematic.
+array's layout. Every bench of signoff/dsadc.toml simulates the array from its
+extracted capacitance (the [[cell]] entry for dac_array). Only integrator 1's
+array is drawn; the other cells are schematics with estimated wire loads.
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
