@@ -85,8 +85,13 @@ corners. DRC runs the kit's KLayout deck, and LVS compares Magic's
 extraction with build/layout/dac_array.spice through netgen. That netlist
 is the schematic's netlist without its estimated wire loads (the
 cparasitic entries), which LVS refuses as ideal elements. The Makefile
-makes it, and cells/dac_array.sch keeps its wire loads for the
-whole-modulator benches, which still simulate the schematic.
+makes it. cells/dac_array.sch keeps its wire loads for ``--schematic`` runs,
+and every bench of signoff/dsadc.toml simulates the extracted array through
+its [[cell]] entry. Magic numbers the extracted devices, so the testmode
+bench's charge bench names unit 2's and unit 3's virtual-ground switches by
+their extracted names (x53, x28, x78, x197 and x52, x9, x174, x196). A
+changed layout renumbers them, and the testmode run then stops on the
+missing vectors.
 
 The bench benches/dac_units.sp runs the extracted netlist in phase 1 with
 the summing nodes held at VCMX by sources. Each unit's D falls from 1 to 0
@@ -222,8 +227,6 @@ Failures met
 Not done
 --------
 
-The extracted array is not yet in int1_settle, int1_start, mod_dc or
-testmode, which still simulate the schematic with its estimated wire loads.
 The bench holds the summing nodes with ideal sources, so it does not show
 the charge that the OTA's finite settling leaves behind. The second
 integrator's array (dac_array2) is not drawn.

@@ -27,32 +27,41 @@ P1 P2 and P1H P2H --> [dacphase], one per integrator --> P1D P2D (DAC reference 
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone (signoff
-run of signoff/dsadc.toml, 2026-12-20), on schematic netlists with estimated
-wire loads. Nothing is extracted from a layout yet. A range lists the typical,
-slow and fast corners in that order.
+Every figure below comes from the clean-clone `.ci/run` of 2026-12-21
+(signoff run of signoff/dsadc.toml), on schematic netlists with estimated wire
+loads, except integrator 1's DAC array, which every bench simulates from its
+extracted layout (capacitance only). A range lists the typical, slow and fast
+corners in that order.
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
-| function_typical | at most 1 %FS | 0.082 %FS worst of -0.7, 0.1 and 0.8 FS | mod_dc, typical | met |
-| dc_tracking | at most 1 %FS | 0.082, 0.202 and 0.082 %FS (worst DC point at each corner) | mod_dc | met |
-| power | at most 5 mW | 1.38 mW | mod_dc, typical | met |
+| function_typical | at most 1 %FS | 0.208 %FS worst of -0.7, 0.1 and 0.8 FS | mod_dc, typical | met |
+| dc_tracking | at most 1 %FS | 0.208, 0.297 and 0.240 %FS (worst DC point at each corner) | mod_dc | met |
+| power | at most 5 mW | 1.485 mW | mod_dc, typical | met |
 | ota_gain | at least 50 dB | 53.8, 53.6 and 52.2 dB | ota_dc | met |
 | ota_stability | at most 10 % | 0.10, 0.10 and 0.09 % | ota_step | met |
-| bias_startup | at most 2 % | 0, 0 and 0 % (15.03 uA unit finger at typical) | bias_start | met |
-| int1_settling | at most 20 ns | 9.4 / 13.5, 11.5 / 15.8 and 8.0 / 12.0 ns at -40 / 125 C | int1_settle | met |
-| comparator_offset | sigma at most 8 mV | 3.99, 3.84 and 4.55 mV over 30 samples | comp_offset | met |
-| effective_thresholds (the project's own) | at most 10 mV | 5.0, 9.6 and 5.3 mV (signoff sim, not yet in a CI run) | quantizer | met |
-| testmode_reading | at most 0.2 % of a unit | 0.192 / 0.015, 0.032 / 0.289 and 0.125 / 0.078 % (sample 1 / 2) | testmode, 2 samples | not met at slow, pending |
-| int1_startup (the project's own) | at most 20 mV | 4.7, 4.5 and 6.1 mV | int1_start | met |
+| bias_startup | at most 2 % | 0, 0 and 0 % | bias_start | met |
+| int1_settling | at most 20 ns | 9.6 / 13.5, 13.4 / 18.9 and 8.3 / 12.1 ns at -40 / 125 C | int1_settle, extracted array | met |
+| comparator_offset | sigma at most 8 mV | 3.87 to 4.58 mV over 30 samples, worst at fast | comp_offset | met |
+| testmode_reading | at most 0.2 % of a unit | TESTMODE_FIGURES | testmode, 2 samples, extracted array | TESTMODE_STATUS |
+| int1_startup (the project's own) | at most 20 mV | 3.2, 3.1 and 4.4 mV | int1_start | met |
+| effective_thresholds (the project's own) | at most 10 mV | 5.1, 5.0 and 5.5 mV | quantizer | met |
+| late_phase_gap (the project's own) | at least 0 ns | 0.96, 0.87 and 1.12 ns | clkgen | met |
+| select_margin (the project's own) | at least 0 ns | 1.58, 1.73 and 1.59 ns | clkgen | met |
+| charge_skew (the project's own) | within +-0.2 ns | up to 0.22, 0.47 and 0.09 ns | clkgen | not met at typical and slow, pending |
 | model_agreement | at most 0.5 %FS | not built | mod_dc | pending |
 | sndr, sfdr | at least 62 dB, 72 dB (stretch) | not built | model | pending |
 | logic rows | | not built | logic_sim, logic_flow | pending |
 
-The DC error grows at the slow corner because OTA1's gain falls there. The
-test-mode reading and its charge bench run in one ngspice process, with the
-control logic co-simulated in Icarus. signoff/pending gives the reason for
-every open item.
+The planted level-shifter fault (tests/faults/levelshift_narrow_pulldown.patch)
+is caught by late_phase_gap at slow (-0.096 ns). The DC error is larger than
+at the first landing (0.082 % FS worst at typical then). The extracted array,
+the comparators' input filters and the dacphase cells all came in since, and
+no run has split the change between them. In three mismatch samples at 0.8 FS one read 1.34 % FS (design note
+on the DC records), so OTA1's offset still has to be sized. The test-mode
+reading and its charge bench run in one ngspice process, with the control
+logic co-simulated in Icarus. signoff/pending gives the reason for every open
+item.
 
 ## Using it
 
@@ -131,13 +140,21 @@ on a machine shared with other simulations.
 
 ## Cost of verification
 
-The whole modulator as transistors (about 890 MOS devices and the kit's
+The whole modulator as transistors (about 900 MOS devices and the kit's
 capacitors and resistors) is the binding cost. mod_dc runs 96 half-periods and
-testmode 306, one ngspice thread each. Their decks use KLU, reltol 1e-3, a
+testmode 248, one ngspice thread each, with KLU, reltol 1e-3, a
 breakpoint-free clock and a 0.25 ns step limit, for the reasons in the design
-notes. In the clean-clone CI run, with eight simulations sharing eight
-cores, a mod_dc run took 11 to 14 minutes, about 7 to 8 s per half-period
-after a 30 s operating point. A testmode run took 61 to 67 minutes, about 12 to 13 s per half-period with
-the logic co-simulated. The plan's budgets of 20 and 45
-minutes per run were set for 3 to 8 s per half-period, so mod_dc and testmode
-allow 30 and 90 minutes. The whole CI run took 81 minutes (4862 s) on eight cores.
+note on the clock-edge stop. ngspice's rusage counts about 151 accepted and 32
+rejected time points per half-period and 3.7 Newton iterations per point, and
+device evaluation takes 91 % of the time. Alone on the machine a mod_dc run
+takes 10.6 minutes (`make convert`, 6.5 s per half-period after the operating
+point) and a testmode run 25 minutes. testmode now costs about what mod_dc
+costs per half-period, because it sets xtrtol=7 (ngspice had lowered trtol to
+1 for the co-simulated logic) and its reading is incremental.
+
+In the clean-clone CI run, with eight simulations sharing eight cores, a
+mod_dc run took 16 to 17 minutes and a testmode run 39 to 41. signoff starts
+the nine mod_dc runs first and the six testmode runs after them, so these two
+benches set most of the wall time. The whole CI run took CI_WALL on eight
+cores. The targets of 6 minutes for mod_dc and 60 minutes for CI are not met
+yet (signoff/pending, mod_dc_cost).
