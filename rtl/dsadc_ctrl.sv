@@ -35,8 +35,9 @@ module dsadc_ctrl (
     localparam logic [3:0] ADDR_READING = 4'h3;
     localparam logic [3:0] ADDR_TABLE   = 4'h8;
 
-    // The first reset clock applies the forcing, two more hold the integrators at zero.
-    // 96 weighted half-periods a state; the window sums to 96 * 97 / 2 = 4656.
+    // Forcing and reset start on one edge; the reset holds both integrators at zero for
+    // two clocks and the third releases it. 96 weighted half-periods a state; the window
+    // sums to 96 * 97 / 2 = 4656.
     localparam int RESET_CLOCKS = 3;
     localparam int ACCUM_HALVES = 96;
     localparam int ACCUM_CLOCKS = ACCUM_HALVES / 2 + 1;
