@@ -114,5 +114,26 @@ summing-node switch sees only the virtual-ground error.
 Status
 ------
 
-The testmode bench runs the incremental reading on transistors. Its figures
-at each corner are in the README, with the run that made them.
+In the clean-clone CI run of 2026-12-21, with integrator 1's array extracted
+and the tester's wait in, every run met the 0.2 % limit.
+
+.. list-table:: testmode in CI (schematic, integrator 1's array extracted)
+   :header-rows: 1
+
+   * - Corner
+     - Sample 1: reading, charge, miss
+     - Sample 2: reading, charge, miss
+   * - typical
+     - 0.043, 0.096, 0.053 %
+     - 0.215, 0.295, 0.081 %
+   * - slow
+     - 0.022, 0.074, 0.052 %
+     - 0.215, 0.312, 0.097 %
+   * - fast
+     - 0.022, 0.173, 0.152 %
+     - 0.236, 0.327, 0.091 %
+
+All six readings sit below their charge benches, by 0.05 to 0.15 %, where the
+schematic runs scattered to both sides. That looks like a systematic part that
+came with the extracted array, and it is not yet explained. The forced-code
+check found no difference in any of the six runs.

@@ -43,7 +43,7 @@ corners in that order.
 | bias_startup | at most 2 % | 0, 0 and 0 % | bias_start | met |
 | int1_settling | at most 20 ns | 9.6 / 13.5, 13.4 / 18.9 and 8.3 / 12.1 ns at -40 / 125 C | int1_settle, extracted array | met |
 | comparator_offset | sigma at most 8 mV | 3.87 to 4.58 mV over 30 samples, worst at fast | comp_offset | met |
-| testmode_reading | at most 0.2 % of a unit | TESTMODE_FIGURES | testmode, 2 samples, extracted array | TESTMODE_STATUS |
+| testmode_reading | at most 0.2 % of a unit | 0.053 / 0.081, 0.052 / 0.097 and 0.152 / 0.091 % (sample 1 / 2) | testmode, 2 samples, extracted array | met |
 | int1_startup (the project's own) | at most 20 mV | 3.2, 3.1 and 4.4 mV | int1_start | met |
 | effective_thresholds (the project's own) | at most 10 mV | 5.1, 5.0 and 5.5 mV | quantizer | met |
 | late_phase_gap (the project's own) | at least 0 ns | 0.96, 0.87 and 1.12 ns | clkgen | met |
