@@ -155,6 +155,6 @@ costs per half-period, because it sets xtrtol=7 (ngspice had lowered trtol to
 In the clean-clone CI run, with eight simulations sharing eight cores, a
 mod_dc run took 16 to 17 minutes and a testmode run 39 to 41. signoff starts
 the nine mod_dc runs first and the six testmode runs after them, so these two
-benches set most of the wall time. The whole CI run took CI_WALL on eight
+benches set most of the wall time. The whole CI run took 67 minutes (3996 s) on eight
 cores. The targets of 6 minutes for mod_dc and 60 minutes for CI are not met
 yet (signoff/pending, mod_dc_cost).
