@@ -4,7 +4,7 @@ int1_settle: first integrator settling after the largest step of the loop
 .csparam vsup={vdd}
 .csparam vsuph={vddh}
 
-* operating levels for the initial conditions, replaced by the bias cell's own after the first operating point
+* operating levels for the initial conditions, replaced by the bias cell's own after the first short run
 .param vcmo_start=0.6 vbn_start=0.5 vcmx_start=0.3
 
 * supplies, shared references and bias

@@ -52,8 +52,8 @@ adac [dts dtrst dfe5 dfe4 dfe3 dfe2 dfe1 dfe0 dfv5 dfv4 dfv3 dfv2 dfv1 dfv0 ddon
 .tran 25n 6.2u 0 0.25n
 
 .control
-* ngspice drops trtol from 7 to 1 wherever XSPICE devices sit, which costs half again the
-* time points; the analog circuit keeps the default that mod_dc runs with
+* ngspice drops trtol from 7 to 1 wherever XSPICE devices sit, which made this bench dearer per
+* half-period than mod_dc; the analog circuit keeps the default that mod_dc runs with
 set xtrtol=7
 run
 

@@ -148,7 +148,7 @@ note on the clock-edge stop. ngspice's rusage counts about 151 accepted and 32
 rejected time points per half-period and 3.7 Newton iterations per point, and
 device evaluation takes 91 % of the time. Alone on the machine a mod_dc run
 takes 10.6 minutes (`make convert`, 6.5 s per half-period after the operating
-point) and a testmode run 25 minutes. testmode now costs about what mod_dc
+point) and a testmode run 25 minutes beside four other simulations. testmode now costs about what mod_dc
 costs per half-period, because it sets xtrtol=7 (ngspice had lowered trtol to
 1 for the co-simulated logic) and its reading is incremental.
 
