@@ -107,8 +107,8 @@ centre of each of the 208 forced half-periods and found no difference, so all
 three DAC branches followed the forced pattern.
 
 In normal operation TEST_RESET is low. The hv output switch (2u/0.45u) adds
-about 2 fF to each integrator output, and its leakage with at most 0.5 V
-across it is far below the 45 fC that a unit moves each half-period. The
+about 2 fF to each integrator output. We estimate its leakage, with at most 0.5 V
+across it, as far below the 45 fC that a unit moves each half-period; no run has measured it alone. mod_dc at typical and 0.1 FS read the same code error and power with the cell as without it (0.0253 % FS, 1.377 mW). The
 summing-node switch sees only the virtual-ground error.
 
 Status
