@@ -91,6 +91,10 @@ cq25 q25 0 5f
 .save v(xint1.xdac.x0) v(xint1.xdac.xb0) v(xint1.xdac.y0) v(xint1.xdac.yb0)
 .save v(xint2.xdac.x0) v(xint2.xdac.xb0) v(xint2.xdac.y0) v(xint2.xdac.yb0)
 .save v(xint2.xdac.p) v(xint2.xdac.pb)
+.save v(xint1.xdac.a2_ref) v(xint1.xdac.b2_ref) v(xint1.xdac.a3_ref) v(xint1.xdac.b3_ref)
+.save v(xint1.xdac.a2_sum) v(xint1.xdac.b2_sum) v(xint1.xdac.a3_sum) v(xint1.xdac.b3_sum)
+.save v(xint2.xdac.a2_ref) v(xint2.xdac.b2_ref) v(xint2.xdac.a3_ref) v(xint2.xdac.b3_ref)
+.save v(xint2.xdac.a2_sum) v(xint2.xdac.b2_sum) v(xint2.xdac.a3_sum) v(xint2.xdac.b3_sum)
 
 .control
 tran 0.02n 62n 0 0.05n
@@ -169,5 +173,22 @@ while n <= 2
   let edge = edge + 25n
   let n = n + 1
 end
+
+* Plates of units 2 and 3, whose codes change at every strobe. A plate pushed below VSS or
+* above VDD while it floats would open its off switches and leak charge.
+let plate_low_v = 10
+let plate_over_vdd_v = -10
+foreach plate xint1.xdac.a2_ref xint1.xdac.b2_ref xint1.xdac.a3_ref xint1.xdac.b3_ref xint1.xdac.a2_sum xint1.xdac.b2_sum xint1.xdac.a3_sum xint1.xdac.b3_sum xint2.xdac.a2_ref xint2.xdac.b2_ref xint2.xdac.a3_ref xint2.xdac.b3_ref xint2.xdac.a2_sum xint2.xdac.b2_sum xint2.xdac.a3_sum xint2.xdac.b3_sum
+  meas tran plate_min min v($plate) from=5n to=62n
+  meas tran plate_max max v($plate) from=5n to=62n
+  if plate_min < plate_low_v
+    let plate_low_v = plate_min
+  end
+  if plate_max - vsup > plate_over_vdd_v
+    let plate_over_vdd_v = plate_max - vsup
+  end
+end
+echo "plate_low_v = $&plate_low_v"
+echo "plate_over_vdd_v = $&plate_over_vdd_v"
 .endc
 .end

@@ -36,8 +36,10 @@ First review
      - blocks testmode_reading
      - The unit select sits in the comparator cell, in front of all three
        DAC branches.
-     - testmode bench; a check of all three branches' drive against the
-       forced pattern is still to come
+     - testmode bench. It compares the selects D2 and D3, which drive all
+       three branches, with the forced pattern at the middle of every forced
+       half-period and prints forced_code_misses: 0 of 208 in each of the six
+       runs of the clean-clone CI run
    * - DR3
      - A charge bench that integrates one transfer from VREFP sees one of the
        unit's two capacitors and reference-side parasitics.
@@ -130,8 +132,12 @@ Second review
        plate b already sits on a summing node, and disconnects after it has
        left. The code changes only while every late phase is low, so a
        floating plate never moves.
-     - int1_settle and mod_dc; the leakage case at fast and 125 C is not
-       simulated on its own yet
+     - int1_settle and mod_dc; the clkgen bench prints the lowest voltage
+       of the plates of units 2 and 3 in both arrays, whose codes change at
+       every strobe, and their highest voltage against VDD. At fast (ff,
+       1.32 V, 125 C, integrator 1's array extracted) the lowest plate sits
+       at 0.151 V and the highest 0.077 V below VDD (signoff sim of clkgen),
+       so no floating plate opens an off switch
    * - R2-3
      - In test mode the resonator can balance a unit error of 0.5 %, so the
        free codes never show it and a reading of unit 3 against unit 4 is 0.
