@@ -81,3 +81,80 @@ whole circuit as soon as an XSPICE device is present, and the logic's
 bridges and d_cosim are XSPICE devices. The bench now sets xtrtol=7, so the
 analog circuit runs with the same truncation control as mod_dc.
 
+
+Truncation tolerance
+--------------------
+
+With the comparators' input filters and the dacphase cells in, the step
+limit is no longer what sets the step. A copy of mod_dc at typical and
+0.1 FS over 16 half-periods (400 ns, integrator 1's array extracted, run
+directly with ngspice beside other simulations) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Newton iterations
+     - Accepted, rejected points
+     - Outcome
+   * - 0.25 ns, reltol 1e-4 (reference)
+     - 25421
+     - 5524, 1867
+     - ran
+   * - 0.25 ns, reltol 1e-3 (the bench today)
+     - 12151
+     - 2725, 623
+     - ran
+   * - 0.5 ns, reltol 1e-3
+     - 12775
+     - 2126, 652
+     - ran
+   * - 0.25 ns, trtol 20
+     - 8701
+     - 1959, 238
+     - ran
+   * - 0.25 ns, trtol 20, abstol 1e-9 or vntol 1e-5
+     - 8682, 8731
+     - 1952, 1960
+     - ran
+   * - 0.25 ns, trtol 50
+     - 7655
+     - 1645, 41
+     - ran
+   * - 0.25 ns, trtol 50, vntol 1e-5
+     - 5942
+     - 365, 20
+     - stopped at 88.7 ns
+   * - 0.5 ns, trtol 20
+     - 6682
+     - 284, 67
+     - stopped at 87.5 ns
+   * - 1 ns, trtol 20
+     - 9959
+     - 995, 270
+     - ran, 7.9 iterations a point
+
+Against the reference, the bench's own settings keep X1's differential
+within 0.02 mV and OUT2's within 0.3 mV at the middle of every half-period,
+and trtol 20 within 0.07 mV and 3.3 mV. X1's difference does not grow from
+one half-period to the next, so the charge that each transfer moves is the
+same to far better than the DC figures need.
+
+We then ran mod_dc at all nine points with trtol 20 (signoff sim, -j 3).
+At typical it read -0.697601 FS at -0.7 FS (0.2399 % FS) and 0.100694 FS
+at 0.1 FS (0.0694 % FS) with 507 Newton iterations a half-period instead
+of 747, but the run at 0.8 FS stopped at 1.6127 us with "Timestep too small"
+(trouble node vrefp), and we stopped the other corners. trtol stays at its
+default of 7.
+
+The stops are not slow Newton convergence. The 0.5 ns, trtol 20 run stops
+at the same time with the same iteration count whether itl4 is 10 or 100,
+so every attempt after the cut fails within a few iterations, down to a step
+of 6e-22 s. The last accepted point lies 40 ps into a falling CLK edge
+(clk at 0.89 V), with every node inside the rails except the comparators'
+latch pull-down nodes at about -0.16 V. The same run with the Sparse solver
+stops 0.8 ns later and names clk as the trouble node, so the node that
+ngspice names follows the solver's ordering and tells little. The same run
+with method=trap went through 400 ns, while the earlier trap run with
+trtol 7 stopped. The cause is not found, and the cost target of mod_dc
+stays unmet (pending row mod_dc_cost).
