@@ -98,7 +98,7 @@ layout-picture: build/layout/dac_array.gds
 # Short block benches once at the crossings of the ranges, outside CI, failures kept.
 # The whole-modulator benches are left out, and signoff sim runs at most two simulations at once.
 # int1_start goes last, because one of its runs takes over ten times as long as any other.
-CROSSINGS := ota_dc ota_step bias_start int1_settle comp_offset
+CROSSINGS := ota_dc ota_step bias_start clkgen int1_settle comp_offset quantizer
 DAC_CROSSINGS := slow_cold,fast_hot_low,slow_bcs,fast_wcs
 
 define crossing
