@@ -158,3 +158,10 @@ ngspice names follows the solver's ordering and tells little. The same run
 with method=trap went through 400 ns, while the earlier trap run with
 trtol 7 stopped. The cause is not found, and the cost target of mod_dc
 stays unmet (pending row mod_dc_cost).
+
+int1_start, which has no comparators, ran at trtol 20 at all three corners
+(signoff sim, three runs at once beside other simulations) in about 6.5
+minutes a run instead of 10. It read 2.95, 3.03 and 4.60 mV (typical, slow,
+fast) where the clean-clone CI run at trtol 7 read 4.45, 3.06 and 3.17 mV.
+The row allows 20 mV, but we have no reference run at tight tolerances to
+tell which set is nearer, so the bench keeps trtol 7 as well.
