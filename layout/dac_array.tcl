@@ -170,12 +170,12 @@ for {set unit 0} {$unit < 6} {incr unit} {
         MRNA 2.0 A_REF X VREFN
         MRNB 2.0 B_REF Y VREFN
         MDIN 0.5 DB D VSS
-        MX1N 0.5 P1 D X
-        MX2N 0.5 P2 DB X
-        MY1N 0.5 P2 D Y
-        MY2N 0.5 P1 DB Y
-        MXIN 0.5 XB X VSS
-        MYIN 0.5 YB Y VSS
+        MX1N 1.0 P1 D X
+        MX2N 1.0 P2 DB X
+        MY1N 1.0 P2 D Y
+        MY2N 1.0 P1 DB Y
+        MXIN 3.0 XB X VSS
+        MYIN 3.0 YB Y VSS
     } {
         lappend nmos [list $name$unit n $width {*}[lmap net [list $drain $gate $source] {unit_net $net $unit}]]
     }
@@ -183,10 +183,10 @@ for {set unit 0} {$unit < 6} {incr unit} {
         MRPA 3.0 A_REF YB VREFP
         MRPB 3.0 B_REF XB VREFP
         MDIP 1.0 DB D VDD
-        MX1P 1.0 X DB P1
-        MX2P 1.0 X D P2
-        MY1P 1.0 Y DB P2
-        MY2P 1.0 Y D P1
+        MX1P 3.0 X DB P1
+        MX2P 3.0 X D P2
+        MY1P 3.0 Y DB P2
+        MY2P 3.0 Y D P1
         MXIP 1.0 XB X VDD
         MYIP 1.0 YB Y VDD
     } {
@@ -271,32 +271,46 @@ foreach net [lsort [array names high_gate]] {
 }
 
 # Tracks by left edge: a net takes the first track whose last segment ends well before it starts.
-proc tracks {points_name} {
+# Nets matching the first pattern of bands fill the first tracks, then those of the next, then the rest.
+proc tracks {points_name {bands {}}} {
     upvar $points_name points
     set spans {}
     foreach net [array names points] {
         set xs [lsort -real $points($net)]
-        lappend spans [list $net [lindex $xs 0] [lindex $xs end]]
-    }
-    set ends {}
-    set result {}
-    foreach span [lsort -real -index 1 $spans] {
-        lassign $span net left right
-        set index 0
-        foreach end $ends {
-            if {$end + 1.0 < $left} { break }
-            incr index
+        set group [llength $bands]
+        foreach pattern $bands {
+            if {[regexp $pattern $net]} { set group [lsearch -exact $bands $pattern]; break }
         }
-        if {$index == [llength $ends]} { lappend ends $right } else { lset ends $index $right }
-        lappend result $net [list $index $left $right]
+        lappend spans [list $net [lindex $xs 0] [lindex $xs end] $group]
+    }
+    set result {}
+    set first 0
+    for {set band 0} {$band <= [llength $bands]} {incr band} {
+        set ends {}
+        foreach span [lsort -real -index 1 $spans] {
+            lassign $span net left right group
+            if {$group != $band} { continue }
+            set index 0
+            foreach end $ends {
+                if {$end + 1.0 < $left} { break }
+                incr index
+            }
+            if {$index == [llength $ends]} { lappend ends $right } else { lset ends $index $right }
+            lappend result $net [list [expr {$first + $index}] $left $right]
+        }
+        set first [expr {$first + [llength $ends]}]
     }
     return $result
 }
+
+# The unit drivers' own nets take the high channel's first tracks, then the phases.
+array set bands {high {{^(DB|X|XB|Y|YB)[0-9]$} {^P[12]$}}}
 array set track {}
 array set count {}
 foreach channel {low low_gate high high_gate} {
     set count($channel) 0
-    foreach {net span} [tracks $channel] {
+    set order [expr {[info exists bands($channel)] ? $bands($channel) : {}}]
+    foreach {net span} [tracks $channel $order] {
         set track($channel,$net) $span
         set count($channel) [expr {max($count($channel), [lindex $span 0] + 1)}]
     }
@@ -310,9 +324,11 @@ set base(high_gate) [expr {$upper_row + 3.0}]
 set base(low) [expr {$array_bottom - $array_half_row - 2.0}]
 set lower_row [expr {$base(low) - ($count(low) - 1) * $track_pitch - 3.6}]
 set base(low_gate) [expr {$lower_row - 3.0}]
+# The high channel fills from the row down, so that the drivers' stubs to the phase and gate nets stay short.
 proc track_y {channel net} {
-    global base track track_pitch
+    global base track track_pitch count
     set index [lindex $track($channel,$net) 0]
+    if {$channel eq "high"} { set index [expr {$count(high) - 1 - $index}] }
     if {[string match high* $channel]} { return [expr {$base($channel) + $index * $track_pitch}] }
     return [expr {$base($channel) - $index * $track_pitch}]
 }
