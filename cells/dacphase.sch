@@ -36,13 +36,13 @@ C {lab_pin.sym} 1100 -30 0 1 {name=l12 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 1060 0 0 0 {name=l13 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 1100 30 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1100 0 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MPD1 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MPD1 l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 220 0 0 {name=l17 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 20 250 0 1 {name=l18 sig_type=std_logic lab=P1D}
 C {lab_pin.sym} 20 220 0 1 {name=l19 sig_type=std_logic lab=VDD}
-T {12u/3u: fast rise into one DAC array's muxes} 60 265 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 220 0 0 {name=MND1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {16u/1u: fast rise into one DAC array's muxes; the small nMOS keeps the load on N1 low} 60 265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 220 0 0 {name=MND1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 190 0 1 {name=l20 sig_type=std_logic lab=P1D}
 C {lab_pin.sym} 340 220 0 0 {name=l21 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 380 250 0 1 {name=l22 sig_type=std_logic lab=VSS}
@@ -68,12 +68,12 @@ C {lab_pin.sym} 1100 410 0 1 {name=l36 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 1060 440 0 0 {name=l37 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 1100 470 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1100 440 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MPD2 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MPD2 l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l40 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 660 0 0 {name=l41 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 20 690 0 1 {name=l42 sig_type=std_logic lab=P2D}
 C {lab_pin.sym} 20 660 0 1 {name=l43 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 660 0 0 {name=MND2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 660 0 0 {name=MND2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 630 0 1 {name=l44 sig_type=std_logic lab=P2D}
 C {lab_pin.sym} 340 660 0 0 {name=l45 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 380 690 0 1 {name=l46 sig_type=std_logic lab=VSS}
