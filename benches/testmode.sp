@@ -35,17 +35,17 @@ adac [dts dtrst dfe5 dfe4 dfe3 dfe2 dfe1 dfe0 dfv5 dfv4 dfv3 dfv2 dfv1 dfv0 ddon
 
 * Channel current of the pair's virtual-ground switches, for the charge bench. Integrator 1's
 * array is simulated from its extraction, where Magic numbers the devices and puts the
-* summing node on the drain: x53, x28, x78 and x197 are unit 2's XMSAP2, XMSBP2, XMSAN2 and
-* XMSBN2, and x52, x9, x174 and x196 unit 3's. A changed layout renumbers them, and the run
+* summing node on the drain: x66, x39, x87 and x191 are unit 2's XMSAP2, XMSBP2, XMSAN2 and
+* XMSBN2, and x65, x14, x164 and x190 unit 3's. A changed layout renumbers them, and the run
 * then stops on the missing vectors.
-.save @n.xdut.xint1.xdac.x53.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x53.nsg13_lv_nmos[sdint]
-.save @n.xdut.xint1.xdac.x28.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x28.nsg13_lv_nmos[sdint]
-.save @n.xdut.xint1.xdac.x78.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x78.nsg13_lv_nmos[sdint]
-.save @n.xdut.xint1.xdac.x197.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x197.nsg13_lv_nmos[sdint]
-.save @n.xdut.xint1.xdac.x52.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x52.nsg13_lv_nmos[sdint]
-.save @n.xdut.xint1.xdac.x9.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x9.nsg13_lv_nmos[sdint]
-.save @n.xdut.xint1.xdac.x174.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x174.nsg13_lv_nmos[sdint]
-.save @n.xdut.xint1.xdac.x196.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x196.nsg13_lv_nmos[sdint]
+.save @n.xdut.xint1.xdac.x66.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x66.nsg13_lv_nmos[sdint]
+.save @n.xdut.xint1.xdac.x39.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x39.nsg13_lv_nmos[sdint]
+.save @n.xdut.xint1.xdac.x87.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x87.nsg13_lv_nmos[sdint]
+.save @n.xdut.xint1.xdac.x191.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x191.nsg13_lv_nmos[sdint]
+.save @n.xdut.xint1.xdac.x65.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x65.nsg13_lv_nmos[sdint]
+.save @n.xdut.xint1.xdac.x14.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x14.nsg13_lv_nmos[sdint]
+.save @n.xdut.xint1.xdac.x164.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x164.nsg13_lv_nmos[sdint]
+.save @n.xdut.xint1.xdac.x190.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x190.nsg13_lv_nmos[sdint]
 .save v(xdut.d2) v(xdut.d3) v(fe2) v(fe3) v(fv2) v(fv3)
 .save v(trst) v(done) v(r15) v(r14) v(r13) v(r12) v(r11) v(r10) v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0)
 
@@ -67,14 +67,14 @@ meas tran release2 when v(trst)=$&half fall=2
 let end1 = release1 + 2.4e-6
 let end2 = release2 + 2.4e-6
 * each switch's drain current flows from its summing node into plate b
-let i_unit2 = 0 - @n.xdut.xint1.xdac.x53.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x53.nsg13_lv_nmos[sdint]
-let i_unit2 = i_unit2 - @n.xdut.xint1.xdac.x28.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x28.nsg13_lv_nmos[sdint]
-let i_unit2 = i_unit2 + @n.xdut.xint1.xdac.x78.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x78.nsg13_lv_nmos[sdint]
-let i_unit2 = i_unit2 + @n.xdut.xint1.xdac.x197.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x197.nsg13_lv_nmos[sdint]
-let i_unit3 = 0 - @n.xdut.xint1.xdac.x52.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x52.nsg13_lv_nmos[sdint]
-let i_unit3 = i_unit3 - @n.xdut.xint1.xdac.x9.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x9.nsg13_lv_nmos[sdint]
-let i_unit3 = i_unit3 + @n.xdut.xint1.xdac.x174.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x174.nsg13_lv_nmos[sdint]
-let i_unit3 = i_unit3 + @n.xdut.xint1.xdac.x196.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x196.nsg13_lv_nmos[sdint]
+let i_unit2 = 0 - @n.xdut.xint1.xdac.x66.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x66.nsg13_lv_nmos[sdint]
+let i_unit2 = i_unit2 - @n.xdut.xint1.xdac.x39.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x39.nsg13_lv_nmos[sdint]
+let i_unit2 = i_unit2 + @n.xdut.xint1.xdac.x87.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x87.nsg13_lv_nmos[sdint]
+let i_unit2 = i_unit2 + @n.xdut.xint1.xdac.x191.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x191.nsg13_lv_nmos[sdint]
+let i_unit3 = 0 - @n.xdut.xint1.xdac.x65.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x65.nsg13_lv_nmos[sdint]
+let i_unit3 = i_unit3 - @n.xdut.xint1.xdac.x14.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x14.nsg13_lv_nmos[sdint]
+let i_unit3 = i_unit3 + @n.xdut.xint1.xdac.x164.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x164.nsg13_lv_nmos[sdint]
+let i_unit3 = i_unit3 + @n.xdut.xint1.xdac.x190.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x190.nsg13_lv_nmos[sdint]
 meas tran q_unit2_state1 integ i_unit2 from=$&release1 to=$&end1
 meas tran q_unit2_state2 integ i_unit2 from=$&release2 to=$&end2
 meas tran q_unit3_state1 integ i_unit3 from=$&release1 to=$&end1
