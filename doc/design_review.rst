@@ -186,8 +186,10 @@ ran the whole modulator at slow and fast with its internal nodes saved.
        level-shifted one (an hv nMOS senses P1H on the lv side).
      - clkgen bench, rows late_phase_gap, select_margin and charge_skew;
        int1_settle driven by clkgen and the level shifters. With the
-       extracted array the b1 branch's pMOS reference gate lags by 0.47 ns
-       at slow, so charge_skew is still missed there (signoff/pending)
+       extracted array the b1 branch's pMOS reference gate lagged by
+       0.47 ns at slow, until its pass gates and inverters were widened and
+       the array's upper channel reordered (design note on the DAC charge
+       ahead of the signal charge)
    * - R3-3
      - After the resonator was dropped the SNDR row has only the noise
        budget's 2.8 dB. Six thresholds at 8 mV sigma with a tone whose HD2

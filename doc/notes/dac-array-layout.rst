@@ -46,6 +46,13 @@ has both a gate and a source or drain in the upper row (DB, X, XB, Y, YB of
 each unit) crosses the row on a Metal4 line of its own. Every port is
 labelled on its Metal3 track in the top cell.
 
+The channel above the array is filled from the row downwards. The drivers'
+own nets (DB, X, XB, Y, YB of each unit) take the tracks next to the row,
+P1 and P2 the next two, and the reference plates, references and supplies
+the rest. The pass gates' drain and source stubs are then a few microns
+long, which keeps the wiring on the phase nets low (design note on the DAC
+charge ahead of the signal charge).
+
 Common-centroid pattern
 -----------------------
 
@@ -89,7 +96,7 @@ makes it. cells/dac_array.sch keeps its wire loads for ``--schematic`` runs,
 and every bench of signoff/dsadc.toml simulates the extracted array through
 its [[cell]] entry. Magic numbers the extracted devices, so the testmode
 bench's charge bench names unit 2's and unit 3's virtual-ground switches by
-their extracted names (x53, x28, x78, x197 and x52, x9, x174, x196). A
+their extracted names (x66, x39, x87, x191 and x65, x14, x164, x190). A
 changed layout renumbers them, and the testmode run then stops on the
 missing vectors.
 
@@ -109,48 +116,57 @@ input units' charge per unit against the DAC mean.
      - Slow
      - Fast
    * - unit charge (fC)
-     - 90.33
-     - 99.13
-     - 81.57
+     - 90.39
+     - 99.15
+     - 81.60
    * - unit spread, the row dac_unit_spread (%, at most 0.1)
-     - 0.014
-     - 0.017
-     - 0.048
+     - 0.015
+     - 0.018
+     - 0.030
    * - input units against DAC units (%)
-     - +0.073
-     - +0.098
-     - +0.065
+     - +0.007
+     - +0.082
+     - +0.013
+
+These come from the signoff run of signoff/dac_array.toml after the unit
+drivers were widened for the charge skew. Before that change the same
+bench read 90.33, 99.13 and 81.57 fC, spreads of 0.014, 0.017 and 0.048 %
+and input ratios of +0.073, +0.098 and +0.065 %.
 
 The limit of 0.1 % is the random spread that the kit gives a unit (two
 49 um² capacitors at 1 % / sqrt(area) each, so 0.10 % sigma). A drawn
 error below that adds nothing that the test mode and its table were not
 already sized for. A unit drawn 0.3 % small fails the row, and the planted
 fault (tests/faults/dac_short_unit.patch, one capacitor of unit 2 drawn
-6.8 um long) reads 1.19 to 1.21 % and fails it by more than ten times.
+6.8 um long) reads 1.19 to 1.20 % and fails it by more than ten times.
 
 Note that part of the printed spread is the bench's own numerical error.
 The bench runs with a 0.02 ns step limit and trapezoidal integration. Its
 three corners took 135 s side by side on a machine shared with other
 simulations. With a 0.005 ns limit (gear)
-the same extracted array gave 0.018 % spread at typical and 0.020 % at fast,
+the extracted array before the driver change gave 0.018 % spread at typical and 0.020 % at fast,
 so the drawn spread is about 0.02 % and the rest of the fast figure is
 numerical. With gear at 0.02 ns the spread read 0.057 to 0.063 % at typical
 and fast, which is why the configuration leaves gear off. The schematic
 gives 0.0002 % spread.
 
-The input units carry about 0.1 % more charge than the DAC units (+0.079 %
-at typical and +0.106 % at fast with the 0.005 ns limit). At 0.8 FS this is
-a DC gain error of about 0.08 % FS, small against the 1 % FS of
-dc_tracking. The ratio is printed and not judged, because its numerical
-scatter at 0.02 ns is a few hundredths of a percent.
+Before the driver change the input units carried about 0.1 % more charge
+than the DAC units (+0.079 % at typical and +0.106 % at fast with the
+0.005 ns limit). At 0.8 FS this is a DC gain error of about 0.08 % FS,
+small against the 1 % FS of dc_tracking. The ratio is printed and not
+judged, because its numerical scatter at 0.02 ns is a few hundredths of a
+percent. With the wider drivers the DAC unit charge at typical rose by
+0.07 % and the ratio there fell to +0.007 %. We have not found why, and the
+0.005 ns run was not repeated on the new array.
 
 Extracted netlist
 -----------------
 
 ``signoff extract signoff/dac_array.toml dac_array`` writes
 build/extracted/dac_array.spice: 152 MOS devices, 52 cap_cmim (24 of them
-shorted dummies) and 885 parasitic capacitors, 1467 fF of wiring
-capacitance in all. Wire resistance is not extracted, so the netlist has
+shorted dummies) and 845 parasitic capacitors, 1370 fF of wiring
+capacitance in all (885 and 1467 fF before the channel above the array was
+reordered). Wire resistance is not extracted, so the netlist has
 the schematic's 79 nodes and no more. One typical run of dac_units took
 68 s on the extracted netlist and 51 s on the schematic, both with about
 12 s of model loading, on a machine shared with other simulations. Most of it is to ground. The largest couplings between
@@ -175,19 +191,19 @@ every parasitic capacitor on the net, to ground and to other nets.
      - 102, 111
    * - X1P, X1N
      - 10
-     - 25, 26
+     - 26, 25
    * - VREFP, VREFN
      - 20
-     - 73, 82
+     - 76, 69
    * - P1, P2
      - 15
-     - 114, 106
+     - 81, 85
    * - P1E, P2E
      - 15
      - 16, 17
    * - IA, IB
      - none
-     - 81, 85
+     - 72, 79
 
 The extra 90 fF on each summing node adds to the load that OTA1 settles
 (about 1.6 pF effective in the architecture's budget), so int1_settle must
@@ -223,6 +239,14 @@ Failures met
    * - Capacitors off their intended places
      - Magic's generator places a cell by its lower-left corner
      - each kit cell is made once and placed by its origin with ``getcell``
+   * - b1 branch's pMOS reference gates 0.47 ns after P1H at slow
+       (clkgen, extracted array)
+     - The pass gates' stubs ran to tracks at the far side of the channel
+       above the array (P1 114 fF, X0 26 fF), behind 0.5u/1u pass gates
+       and 1u/0.5u inverters
+     - channel filled from the row, drivers' nets on the nearest tracks,
+       wider pass gates and inverters (design note on the DAC charge ahead
+       of the signal charge)
 
 Not done
 --------

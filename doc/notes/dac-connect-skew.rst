@@ -143,3 +143,165 @@ scratch copies of mod_dc above and ota_step at slow (0.097 %, met). int1_start
 at typical did not finish within 15 minutes and was stopped, so its figure is
 not checked. ota_dc, comp_offset, testmode and mod_dc through signoff were not
 rerun.
+
+With the drawn array
+--------------------
+
+What we saw
+~~~~~~~~~~~
+
+Once every bench took integrator 1's array from its extraction, the clkgen
+bench read the skew up to 0.22 ns at typical and 0.47 ns at slow. Each
+figure below is the earliest to the latest reference-switch gate against
+P1H or P2H, from signoff sim of the clkgen bench (extracted array, two
+transfers):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Skew
+   * - typical
+     - -0.044 to +0.218 ns
+   * - slow
+     - +0.017 to +0.466 ns
+   * - fast
+     - -0.084 to +0.092 ns
+
+The late gate was always the b1 branch's pMOS reference gate (XB0 or YB0
+of integrator 1's unit 0). dac_array2 and the b3 branch stayed between
++0.02 and +0.12 ns at slow.
+
+Cause
+~~~~~
+
+We saved the phase chain in a scratch copy of the slow run. At the
+transfer into phase 1, with every time taken against P1H at half swing,
+dacphase's internal node N1 fell at -0.12 ns and P1D reached half swing at
+0 ns. The unit's X0 followed through its 0.5u/1u pass gate at +0.17 ns, and
+XB0 came from X0 through the 1u/0.5u inverter at +0.47 ns. The drawn
+wiring loads this chain far more than the schematic's estimates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted (fF)
+   * - P1, P2
+     - 114, 106
+   * - X0, Y0
+     - 26, 27
+   * - XB0, YB0
+     - 13, 12
+
+P1D also charges the X or Y node of every unit through the pass gates, so
+we estimate that dacphase's 12u driver saw about 300 fF. At 1.08 V and
+-40 C a pass gate conducts poorly at mid-swing, so X rose slowly, and the
+0.5u pull-down of the inverter then took another 0.3 ns to bring XB down. Most of the X and
+P1 wiring was the drain and source stubs of the pass gates, which ran from
+the row to tracks at the far side of the channel above the array and
+coupled to each other along the way.
+
+Second attempt
+~~~~~~~~~~~~~~
+
+We changed the layout and the drivers together:
+
+* The channel above the array now fills from the row downwards. The unit drivers'
+  own nets (DB, X, XB, Y, YB) take the tracks next to the row, then P1 and
+  P2, then the rest, so the pass gates' stubs are short. With the new
+  sizes the extracted P1 and P2 are 81 and 85 fF, X0 and Y0 14 and 19 fF
+  and XB0 and YB0 11 fF each, on the same 23 tracks.
+* Each pass gate is 1u nMOS and 3u pMOS (was 0.5u and 1u), and each XB and
+  YB inverter 3u nMOS and 1u pMOS (was 0.5u and 1u). The nMOS is the wide
+  device because XB falling turns the pMOS reference switch on.
+* dacphase's output inverter is 16u pMOS and 1u nMOS (was 12u and 3u). The
+  pMOS gives the rising edge, and the small nMOS keeps N1's load about
+  where it was. P1D now falls 0.43 ns before P1H at slow instead of
+  0.98 ns. That costs nothing, because the virtual-ground switches have
+  opened on P1E by then.
+
+Before settling on this, we tried several other changes in scratch copies of
+the slow clkgen run, with the extracted netlist edited by hand. None of them
+was kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change (old layout unless stated)
+     - Latest gate at slow
+   * - pass gates and inverters resized, best of ten sizings
+     - +0.24 to +0.26 ns
+   * - dacphase output inverter 24u/6u
+     - +0.29 to +0.32 ns, because N1 slowed down
+   * - dacphase stack 16u/16u, pull-up 4u, output inverter 24u/6u
+     - +0.19 to +0.21 ns, but the extra hv gate on P1H delayed P1H by
+       0.2 ns and the gap fell to 0.75 ns
+   * - three-stage output in dacphase
+     - +0.27 to +0.30 ns
+   * - an AOI22 and an inverter per select in place of the pass gates
+     - +0.24 to +0.29 ns
+   * - an AOI22 for XB and YB beside the pass gates
+     - +0.18 to +0.21 ns
+   * - new track order and sizes, P1 to P2 coupling cut to 40 %
+     - 5 ps earlier than without the cut
+
+Result
+~~~~~~
+
+From signoff sim of the clkgen bench with the extracted array as drawn now,
+two transfers per run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Skew, earliest to latest gate
+     - Gap
+     - Select margin
+   * - typical
+     - -0.049 to +0.048 ns
+     - 0.961 ns
+     - 1.569 ns
+   * - slow
+     - +0.012 to +0.183 ns
+     - 0.868 ns
+     - 1.714 ns
+   * - fast
+     - -0.089 to -0.027 ns
+     - 1.121 ns
+     - 1.588 ns
+
+charge_skew is met at all three corners. The slow corner keeps only 17 ps
+of margin, and its latest gate is still XB0 or YB0 (P1D at 0 ns, X0 at
++0.09 ns, XB0 at +0.18 ns). The earliest gate at fast is dac_array2's
+nMOS gate, which moved 5 ps earlier with the new dacphase.
+
+The same change was checked against the other rows on the extracted array:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Figure
+   * - int1_settle, slow, -40 and 125 C
+     - 13.2 and 18.7 ns (was 13.4 and 18.9 ns)
+   * - int1_settle, fast, -40 and 125 C
+     - 8.3 and 12.0 ns (was 8.3 and 12.1 ns)
+   * - dac_unit_spread (signoff run of the array), typical, slow, fast
+     - 0.015, 0.018 and 0.030 %
+   * - break-before-make of one plate's two reference switches, slow
+     - at least 1.72 ns (was 2.60 ns)
+
+The last row is the time from one reference switch's gate letting go of a
+plate to the other's taking it, both at half swing, in a scratch copy of the
+slow clkgen run. It fell because P1D and P2D now fall through a 1u nMOS
+and the wider inverters load XB and YB, which still rise through a 1u pMOS.
+
+Not rerun after the second attempt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+clkgen on the schematic array (with its estimated wire loads), mod_dc,
+testmode, int1_start, quantizer and the OTA and comparator benches were not
+run again. The testmode bench's switch names were checked against the new
+extraction in a 0.3 us run only.

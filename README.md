@@ -31,7 +31,13 @@ Every figure below comes from the clean-clone `.ci/run` of 2026-12-21
 (signoff run of signoff/dsadc.toml), on schematic netlists with estimated wire
 loads, except integrator 1's DAC array, which every bench simulates from its
 extracted layout (capacitance only). A range lists the typical, slow and fast
-corners in that order.
+corners in that order. The charge_skew row is the exception. It comes from
+signoff sim of the clkgen bench after the array's unit drivers were widened
+and its upper channel reordered (design note on the DAC charge ahead of the
+signal charge). Of the other rows, only clkgen and int1_settle at slow and
+fast were run again after that change. The gap and the select margin moved
+by 0.02 ns or less, and int1_settle came out up to 0.2 ns faster.
+The others still show the CI run's figures.
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
@@ -48,7 +54,7 @@ corners in that order.
 | effective_thresholds (the project's own) | at most 10 mV | 5.1, 5.0 and 5.5 mV | quantizer | met |
 | late_phase_gap (the project's own) | at least 0 ns | 0.96, 0.87 and 1.12 ns | clkgen | met |
 | select_margin (the project's own) | at least 0 ns | 1.58, 1.73 and 1.59 ns | clkgen | met |
-| charge_skew (the project's own) | within +-0.2 ns | up to 0.22, 0.47 and 0.09 ns | clkgen | not met at typical and slow, pending |
+| charge_skew (the project's own) | within +-0.2 ns | -0.049 to +0.048, +0.012 to +0.183 and -0.089 to -0.027 ns | clkgen, extracted array | met |
 | model_agreement | at most 0.5 %FS | not built | mod_dc | pending |
 | sndr, sfdr | at least 62 dB, 72 dB (stretch) | not built | model | pending |
 | logic rows | | not built | logic_sim, logic_flow | pending |
@@ -133,7 +139,7 @@ array is drawn; the other cells are schematics with estimated wire loads.
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
-| dac_unit_spread | at most 0.1 % | 0.014, 0.017 and 0.048 % | dac_units, extracted | met |
+| dac_unit_spread | at most 0.1 % | 0.015, 0.018 and 0.030 % | dac_units, extracted | met |
 
 `signoff run signoff/dac_array.toml`, with its planted layout fault, took 236 s
 on a machine shared with other simulations.
