@@ -155,9 +155,10 @@ than the DAC units (+0.079 % at typical and +0.106 % at fast with the
 0.005 ns limit). At 0.8 FS this is a DC gain error of about 0.08 % FS,
 small against the 1 % FS of dc_tracking. The ratio is printed and not
 judged, because its numerical scatter at 0.02 ns is a few hundredths of a
-percent. With the wider drivers the DAC unit charge at typical rose by
-0.07 % and the ratio there fell to +0.007 %. We have not found why, and the
-0.005 ns run was not repeated on the new array.
+percent. With the wider drivers the 0.02 ns run put the ratio at +0.007 %
+at typical. The 0.005 ns run (gear, a scratch copy of the bench) on the new
+array gives +0.079 % at typical and +0.082 % at fast, with spreads of 0.018
+and 0.025 %, so that drop was numerical and the drawn ratio did not move.
 
 Extracted netlist
 -----------------

@@ -298,10 +298,14 @@ plate to the other's taking it, both at half swing, in a scratch copy of the
 slow clkgen run. It fell because P1D and P2D now fall through a 1u nMOS
 and the wider inverters load XB and YB, which still rise through a 1u pMOS.
 
-Not rerun after the second attempt
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Schematic runs and what was not rerun
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-clkgen on the schematic array (with its estimated wire loads), mod_dc,
-testmode, int1_start, quantizer and the OTA and comparator benches were not
-run again. The testmode bench's switch names were checked against the new
-extraction in a 0.3 us run only.
+clkgen with the schematic array (``--schematic``, estimated wire loads)
+reads -0.050 to +0.015 ns at typical, +0.012 to +0.114 ns at slow and
+-0.090 to -0.039 ns at fast, with gaps of 0.95, 0.85 and 1.12 ns and
+select margins of 1.56, 1.70 and 1.58 ns.
+
+mod_dc, testmode, int1_start, quantizer and the OTA and comparator benches
+were not run again. The testmode bench's switch names were checked against
+the new extraction in a 0.3 us run only.
