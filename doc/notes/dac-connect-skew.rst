@@ -40,7 +40,7 @@ P1D is the AND of P1 and P1H, with P1H sensed on the lv side:
      - pulls the node up as soon as P1 falls
    * - hv pMOS (gate P1H), 0.5u/0.4u
      - holds the node up while P1 is high and P1H is still low
-   * - inverter 12u/3u
+   * - inverter 16u/1u (12u/3u until the second attempt below)
      - drives one array's muxes, skewed for a fast rising edge
 
 The hv nMOS conducts well before P1H reaches half swing, so P1D reaches half
