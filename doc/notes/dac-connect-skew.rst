@@ -276,6 +276,9 @@ charge_skew is met at all three corners. The slow corner keeps only 17 ps
 of margin, and its latest gate is still XB0 or YB0 (P1D at 0 ns, X0 at
 +0.09 ns, XB0 at +0.18 ns). The earliest gate at fast is dac_array2's
 nMOS gate, which moved 5 ps earlier with the new dacphase.
+The bench measures unit 0 only. A scratch copy of the slow run that
+measured all six units of integrator 1's array put every gate between
++0.07 and +0.18 ns, with the latest (unit 2's YB) within 1 ps of unit 0's.
 
 The same change was checked against the other rows on the extracted array:
 
