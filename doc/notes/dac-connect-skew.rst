@@ -293,6 +293,8 @@ The same change was checked against the other rows on the extracted array:
      - 8.3 and 12.0 ns (was 8.3 and 12.1 ns)
    * - dac_unit_spread (signoff run of the array), typical, slow, fast
      - 0.015, 0.018 and 0.030 %
+   * - planted level-shifter fault (signoff run, faults only), slow
+     - late_phase_gap -0.096 ns, still caught
    * - break-before-make of one plate's two reference switches, slow
      - at least 1.72 ns (was 2.60 ns)
 
