@@ -91,6 +91,7 @@ cq25 q25 0 5f
 .save v(xint1.xdac.x0) v(xint1.xdac.xb0) v(xint1.xdac.y0) v(xint1.xdac.yb0)
 .save v(xint2.xdac.x0) v(xint2.xdac.xb0) v(xint2.xdac.y0) v(xint2.xdac.yb0)
 .save v(xint2.xdac.p) v(xint2.xdac.pb)
+.save i(vddh)
 
 .control
 tran 0.02n 62n 0 0.05n
@@ -157,17 +158,24 @@ while n <= 2
   let select_margin_ns = (vecmin(ons) - vecmax(sels)) * 1e9
   let skew_early = (vecmin(gates) - t_new_h) * 1e9
   let skew_late = (vecmax(gates) - t_new_h) * 1e9
-  let shift_rise_ns = (t_new_h - t_new_l) * 1e9
-  let shift_fall_ns = (t_old_h - t_old_l) * 1e9
+  let shift_rise = (t_new_h - t_new_l) * 1e9
+  let shift_fall = (t_old_h - t_old_l) * 1e9
   echo "gap_ns = $&gap_ns"
   echo "select_margin_ns = $&select_margin_ns"
   echo "skew_ns = $&skew_early"
   echo "skew_ns = $&skew_late"
-  echo "shift_rise_ns = $&shift_rise_ns"
-  echo "shift_fall_ns = $&shift_fall_ns"
+
+  * level shifter, rising edge first
+  echo "levelshift_delay_ns = $&shift_rise"
+  echo "levelshift_delay_ns = $&shift_fall"
 
   let edge = edge + 25n
   let n = n + 1
 end
+
+* VDDH power over one clock period, every hv gate of the modulator and the three shifters
+meas tran vddh_current avg i(vddh) from=12n to=62n
+let vddh_power_uw = -vddh_current * vsuph * 1e6
+echo "vddh_power_uw = $&vddh_power_uw"
 .endc
 .end
