@@ -23,7 +23,10 @@ vinn inn_src 0 pwl(0 0 1u 0.6)
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 
-vclk clk_src 0 pulse(0 {vdd} 12.4n 0.2n 0.2n 24.8n 50n)
+* Clock with 0.2 ns edges and no breakpoints, and a 0.25 ns step limit below, as in the
+* whole-modulator benches. With the pulse clock and the contention-free level shifter the run
+* stopped at a CLK edge at typical (design note: whole-modulator runs stopped at a clock edge).
+bclk clk_src 0 v = {vdd / 2} * (1 + tanh(100 * sin(2 * pi * (time - 12.5n) / 50n)))
 rclk clk_src clk 50
 
 * clocks, level shifters and bias as in the modulator; DAC held at mid-scale
@@ -43,9 +46,9 @@ cs2n s2n 0 1p
 
 .save v(xint1.s1p) v(xint1.s1n) v(vcmx) v(x1p) v(x1n) v(vcmo)
 * KLU and reltol 1e-3, as in the whole-modulator benches: the 7 us ramp took 17 to 22 minutes
-* of one core at the default options
+* of one core at the default options, and 18 minutes with KLU and the step limit
 .option klu reltol=1e-3
-.tran 25n 7u
+.tran 25n 7u 0 0.25n
 
 .control
 run

@@ -81,3 +81,16 @@ whole circuit as soon as an XSPICE device is present, and the logic's
 bridges and d_cosim are XSPICE devices. The bench now sets xtrtol=7, so the
 analog circuit runs with the same truncation control as mod_dc.
 
+
+int1_start
+----------
+
+int1_start kept the pulse clock and ngspice's default step until the level
+shifter was redrawn without contention. With the new cell it stopped at
+typical with the same message and trouble node, at 1.1624 us, the start of a
+rising CLK edge. The same bench with the first cell read 3.17 mV in 9.3
+minutes (signoff sim, schematic). In scratch copies of the bench with the new
+cell, the behavioural clock alone stopped at 0.532 us, during the supply
+ramp, and the behavioural clock with the 0.25 ns step limit ran through and
+read 2.53 mV in 17.8 minutes. int1_start now uses both, like mod_dc and
+testmode.
