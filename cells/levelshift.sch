@@ -65,13 +65,13 @@ C {lab_pin.sym} 1460 190 0 1 {name=l32 lab=VDDH}
 C {lab_pin.sym} 1420 220 0 0 {name=l33 lab=X}
 C {lab_pin.sym} 1460 250 0 1 {name=l34 lab=XB}
 C {lab_pin.sym} 1460 220 0 1 {name=l35 lab=VDDH}
-T {0.3u/2u keeper: about 10 uA} 1500 265 0 0 0.2 0.2 {}
+T {0.3u/2u keeper: 14 uA at slow} 1500 265 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 220 0 0 {name=MK2 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 190 0 1 {name=l36 lab=VDDH}
 C {lab_pin.sym} 1780 220 0 0 {name=l37 lab=XB}
 C {lab_pin.sym} 1820 250 0 1 {name=l38 lab=X}
 C {lab_pin.sym} 1820 220 0 1 {name=l39 lab=VDDH}
-T {against 0.6 mA of MN1 or MN2} 1860 265 0 0 0.2 0.2 {}
+T {against 0.46 mA of MN1 or MN2} 1860 265 0 0 0.2 0.2 {}
 T {MC1 and MC2 take their gates from OUTB and OUT, two inverters after XB and X, so each strong pull-up} 0 320 0 0 0.2 0.2 {}
 T {stays on until its node has risen and is open before the next pull-down. The pull-downs then fight only a keeper.} 0 345 0 0 0.2 0.2 {}
 T {outputs} 0 400 0 0 0.2 0.2 {}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 20 450 0 1 {name=l40 lab=VDDH}
 C {lab_pin.sym} -20 480 0 0 {name=l41 lab=X}
 C {lab_pin.sym} 20 510 0 1 {name=l42 lab=Y}
 C {lab_pin.sym} 20 480 0 1 {name=l43 lab=VDDH}
-T {3u/3u} 60 525 0 0 0.2 0.2 {}
+T {3u/3u: wide nMOS, the rising edge has the longer path} 60 525 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 480 0 0 {name=MNY l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 450 0 1 {name=l44 lab=Y}
 C {lab_pin.sym} 340 480 0 0 {name=l45 lab=X}
