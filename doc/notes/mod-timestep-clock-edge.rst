@@ -93,4 +93,5 @@ minutes (signoff sim, schematic). In scratch copies of the bench with the new
 cell, the behavioural clock alone stopped at 0.532 us, during the supply
 ramp, and the behavioural clock with the 0.25 ns step limit ran through and
 read 2.53 mV in 17.8 minutes. int1_start now uses both, like mod_dc and
-testmode.
+testmode. Through signoff sim it read 2.33 mV at slow in 16.1 minutes and
+4.44 mV at fast in 16.5 minutes, the two runs side by side, and 2.53 mV at typical in 16.2 minutes.

@@ -31,7 +31,11 @@ Every figure below comes from the clean-clone `.ci/run` of 2026-12-21
 (signoff run of signoff/dsadc.toml), on schematic netlists with estimated wire
 loads, except integrator 1's DAC array, which every bench simulates from its
 extracted layout (capacitance only). A range lists the typical, slow and fast
-corners in that order.
+corners in that order. The level shifter was redrawn after that run. The clkgen
+rows, int1_settling, int1_startup, effective_thresholds and the level-shifter
+fault come from `signoff sim` runs of the new cell (design note on the level
+shifter delay), and the other rows were not run again. int1_start now runs
+with the breakpoint-free clock (design note on the clock-edge stop).
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
@@ -41,20 +45,21 @@ corners in that order.
 | ota_gain | at least 50 dB | 53.8, 53.6 and 52.2 dB | ota_dc | met |
 | ota_stability | at most 10 % | 0.10, 0.10 and 0.09 % | ota_step | met |
 | bias_startup | at most 2 % | 0, 0 and 0 % | bias_start | met |
-| int1_settling | at most 20 ns | 9.6 / 13.5, 13.4 / 18.9 and 8.3 / 12.1 ns at -40 / 125 C | int1_settle, extracted array | met |
+| int1_settling | at most 20 ns | 9.7 / 13.6, 13.4 / 19.0 and 8.4 / 12.1 ns at -40 / 125 C | int1_settle, extracted array | met |
 | comparator_offset | sigma at most 8 mV | 3.87 to 4.58 mV over 30 samples, worst at fast | comp_offset | met |
 | testmode_reading | at most 0.2 % of a unit | 0.053 / 0.081, 0.052 / 0.097 and 0.152 / 0.091 % (sample 1 / 2) | testmode, 2 samples, extracted array | met |
-| int1_startup (the project's own) | at most 20 mV | 3.2, 3.1 and 4.4 mV | int1_start | met |
-| effective_thresholds (the project's own) | at most 10 mV | 5.1, 5.0 and 5.5 mV | quantizer | met |
-| late_phase_gap (the project's own) | at least 0 ns | 0.96, 0.87 and 1.12 ns | clkgen | met |
-| select_margin (the project's own) | at least 0 ns | 1.58, 1.73 and 1.59 ns | clkgen | met |
-| charge_skew (the project's own) | within +-0.2 ns | up to 0.22, 0.47 and 0.09 ns | clkgen | not met at typical and slow, pending |
+| int1_startup (the project's own) | at most 20 mV | 2.5, 2.3 and 4.4 mV | int1_start | met |
+| effective_thresholds (the project's own) | at most 10 mV | 3.8, 3.8 and 5.0 mV | quantizer | met |
+| late_phase_gap (the project's own) | at least 0 ns | 1.49, 1.61 and 1.60 ns | clkgen | met |
+| select_margin (the project's own) | at least 0 ns | 1.55, 1.49 and 1.61 ns | clkgen | met |
+| levelshift_delay (the project's own) | at most 1 ns | 0.60, 0.85 and 0.51 ns | clkgen | met |
+| charge_skew (the project's own) | within +-0.2 ns | up to 0.34, 0.58 and 0.23 ns | clkgen | not met, pending |
 | model_agreement | at most 0.5 %FS | not built | mod_dc | pending |
 | sndr, sfdr | at least 62 dB, 72 dB (stretch) | not built | model | pending |
 | logic rows | | not built | logic_sim, logic_flow | pending |
 
 The planted level-shifter fault (tests/faults/levelshift_narrow_pulldown.patch)
-is caught by late_phase_gap at slow (-0.096 ns). The DC error is larger than
+is caught by late_phase_gap at slow (-0.206 ns). The DC error is larger than
 at the first landing (0.082 % FS worst at typical then). The extracted array,
 the comparators' input filters and the dacphase cells all came in since, and
 no run has split the change between them. In three mismatch samples at 0.8 FS one read 1.34 % FS (design note
