@@ -95,6 +95,7 @@ cq25 q25 0 5f
 .save v(xint1.xdac.a2_sum) v(xint1.xdac.b2_sum) v(xint1.xdac.a3_sum) v(xint1.xdac.b3_sum)
 .save v(xint2.xdac.a2_ref) v(xint2.xdac.b2_ref) v(xint2.xdac.a3_ref) v(xint2.xdac.b3_ref)
 .save v(xint2.xdac.a2_sum) v(xint2.xdac.b2_sum) v(xint2.xdac.a3_sum) v(xint2.xdac.b3_sum)
+.save i(vddh)
 
 .control
 tran 0.02n 62n 0 0.05n
@@ -161,14 +162,16 @@ while n <= 2
   let select_margin_ns = (vecmin(ons) - vecmax(sels)) * 1e9
   let skew_early = (vecmin(gates) - t_new_h) * 1e9
   let skew_late = (vecmax(gates) - t_new_h) * 1e9
-  let shift_rise_ns = (t_new_h - t_new_l) * 1e9
-  let shift_fall_ns = (t_old_h - t_old_l) * 1e9
+  let shift_rise = (t_new_h - t_new_l) * 1e9
+  let shift_fall = (t_old_h - t_old_l) * 1e9
   echo "gap_ns = $&gap_ns"
   echo "select_margin_ns = $&select_margin_ns"
   echo "skew_ns = $&skew_early"
   echo "skew_ns = $&skew_late"
-  echo "shift_rise_ns = $&shift_rise_ns"
-  echo "shift_fall_ns = $&shift_fall_ns"
+
+  * level shifter, rising edge first
+  echo "levelshift_delay_ns = $&shift_rise"
+  echo "levelshift_delay_ns = $&shift_fall"
 
   let edge = edge + 25n
   let n = n + 1
@@ -190,5 +193,10 @@ foreach plate xint1.xdac.a2_ref xint1.xdac.b2_ref xint1.xdac.a3_ref xint1.xdac.b
 end
 echo "plate_low_v = $&plate_low_v"
 echo "plate_over_vdd_v = $&plate_over_vdd_v"
+
+* VDDH power over one clock period, every hv gate of the modulator and the three shifters
+meas tran vddh_current avg i(vddh) from=12n to=62n
+let vddh_power_uw = -vddh_current * vsuph * 1e6
+echo "vddh_power_uw = $&vddh_power_uw"
 .endc
 .end

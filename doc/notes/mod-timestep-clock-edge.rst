@@ -164,4 +164,20 @@ int1_start, which has no comparators, ran at trtol 20 at all three corners
 minutes a run instead of 10. It read 2.95, 3.03 and 4.60 mV (typical, slow,
 fast) where the clean-clone CI run at trtol 7 read 4.45, 3.06 and 3.17 mV.
 The row allows 20 mV, but we have no reference run at tight tolerances to
-tell which set is nearer, so the bench keeps trtol 7 as well.
+tell which set is nearer, so the bench keeps trtol 7 as well. Those runs
+were made with the first level shifter and the pulse clock, before the
+change below.
+
+int1_start
+----------
+
+int1_start kept the pulse clock and ngspice's default step until the level
+shifter was redrawn without contention. With the new cell it stopped at
+typical with the same message and trouble node, at 1.1624 us, the start of a
+rising CLK edge. The same bench with the first cell read 3.17 mV in 9.3
+minutes (signoff sim, schematic). In scratch copies of the bench with the new
+cell, the behavioural clock alone stopped at 0.532 us, during the supply
+ramp, and the behavioural clock with the 0.25 ns step limit ran through and
+read 2.53 mV in 17.8 minutes. int1_start now uses both, like mod_dc and
+testmode. Through signoff sim it read 2.33 mV at slow in 16.1 minutes and
+4.44 mV at fast in 16.5 minutes, the two runs side by side, and 2.53 mV at typical in 16.2 minutes.
