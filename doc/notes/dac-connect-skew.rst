@@ -314,3 +314,43 @@ select margins of 1.56, 1.70 and 1.58 ns.
 mod_dc, testmode, int1_start, quantizer and the OTA and comparator benches
 were not run again. The testmode bench's switch names were checked against
 the new extraction in a 0.3 us run only.
+
+With the contention-free level shifter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The level shifter was redrawn at the same time (design note on the level
+shifter delay). Its P1H rises from 10 to 50 % in about 0.08 ns instead of
+0.35 ns, so dacphase's hv sense, which trips well below half swing, no
+longer gains anything on P1H's half-swing point. With both changes in, the
+clkgen bench (signoff sim, extracted array) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Skew, earliest to latest gate
+     - Gap
+     - Level shifter, rising and falling
+   * - typical
+     - +0.076 to +0.172 ns
+     - 1.26 ns
+     - 0.60 and 0.57 ns
+   * - slow
+     - +0.120 to +0.290 ns, missed
+     - 1.20 ns
+     - 0.85 and 0.79 ns
+   * - fast
+     - +0.054 to +0.114 ns
+     - 1.46 ns
+     - 0.51 and 0.49 ns
+
+The latest gate is still the b1 branch's pMOS reference gate behind its
+unit inverter. Wider series devices in dacphase gain little, because the
+lag now sits in the array's own chain after P1D. In scratch copies of the
+slow run, the hv sense at 16u read +0.282 ns, both series devices at 16u
++0.267 ns and both at 24u +0.255 ns, the last with the gap down to 0.72 ns.
+
+The row stays open after its second attempt. The next step is to sense an
+earlier node than P1H, for example the level shifter's own X node, which
+leads P1H by its two output inverters, so that the DAC chain starts before
+P1H rises.
