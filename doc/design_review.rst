@@ -137,7 +137,10 @@ Second review
        every strobe, and their highest voltage against VDD. At fast (ff,
        1.32 V, 125 C, integrator 1's array extracted) the lowest plate sits
        at 0.151 V and the highest 0.077 V below VDD (signoff sim of clkgen),
-       so no floating plate opens an off switch
+       so no floating plate opens an off switch. With the contention-free
+       level shifter the lowest plate sits at 0.14 to 0.15 V at every
+       corner, and the highest 0.13 V above VDD at slow, far below a
+       junction's turn-on at -40 C
    * - R2-3
      - In test mode the resonator can balance a unit error of 0.5 %, so the
        free codes never show it and a reading of unit 3 against unit 4 is 0.
