@@ -48,7 +48,7 @@ rn inns inn 1k
 * summing node, 450 fF of next-stage sampling capacitance and wiring on each output
 .subckt first diff vcmi rlev outp outn sump sumn vcmx vcmo vbp vbpc vbnc vbn p1h p2h rst rsth vdd vss
 xdrive diff vcmi inp inn drive
-xota sump sumn outp outn cmc vbp vbpc vbnc vdd vss ota
+xota sump sumn outp outn cmc vbp vbpc vbnc vdd vss ota1
 xcmfb outp outn cmc vcmo vbn p1h p2h vdd vss cmfb
 xcint1 outp sumn cap_cmim w=42.4e-6 l=42.4e-6 m=1
 xcint2 outn sump cap_cmim w=42.4e-6 l=42.4e-6 m=1
