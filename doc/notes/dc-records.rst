@@ -2,8 +2,8 @@ DC records outside CI
 =====================
 
 ``make dc-records`` runs mod_dc where CI does not: at 0.8 FS in three
-mismatch samples at typical, and at +0.95 and -0.95 FS at slow. The figures
-below come from one such run on the schematic with integrator 1's DAC array
+mismatch samples at typical, and at +0.95 and -0.95 FS at slow. The first
+table comes from one such run on the schematic with integrator 1's DAC array
 extracted, made before the comparators' input filters and the dacphase cell
 were added, so the loop's thresholds still carried the first cell's
 kickback.
@@ -43,17 +43,47 @@ kickback.
 Mismatch
 --------
 
-Sample 1 reads 1.2 % FS below the run without mismatch, which is about
-7 mV at the input. The floating branches carry OTA1's input offset to the
-input about 2.08 times, so if OTA1 is the cause this sample has some 3.4 mV
-of offset at its inputs. No bench has measured OTA1's offset alone yet. The DAC and input units move the mean code by far less (0.1 % of a
-unit each gives a few hundredths of a percent of full scale). By area, the
-largest offset sources in OTA1 are the input pair (150u/0.3u each) and the
-top current sources (50u/0.5u each, whose current difference the pair must
-cancel). Neither has been sized for offset yet, and the dc_tracking row
-still holds only without mismatch. Larger top sources and a larger input pair
-are the next step, checked against int1_settling and the swing at slow and
-125 C (design note on the swing at slow and 125 C).
+The first record's sample 1 read 1.2 % FS below its run without mismatch,
+about 7 mV at the input. signoff draws mismatch in the order of the
+expanded netlist, so the comparators' input filters and the dacphase cells
+gave every later device a new draw, and today's sample 1 is another die.
+OTA1's offset has since been measured and sized (design note on OTA1's
+offset in mismatch), and its own cell, ota1, now has a wider input pair and
+larger CMFB sink devices. The DAC and input units move the mean code by far
+less (0.1 % of a unit each gives a few hundredths of a percent of full
+scale).
+
+The second table comes from ``signoff sim records/dc_records.toml mod_dc
+--corner typical --at vin_fs=0.8``, first on today's netlist before ota1
+(``--samples 2 -j 1``, because signoff sim takes two samples at least),
+then with ota1 (``-j 2``, three samples). Both are schematic netlists with
+integrator 1's DAC array extracted, at typical and 0.8 FS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before ota1
+     - With ota1
+   * - no mismatch
+     - 0.79829 FS, 0.171 % FS
+     - 0.79893 FS, 0.107 % FS
+   * - sample 1
+     - 0.80114 FS, 0.114 % FS
+     - 0.80082 FS, 0.082 % FS
+   * - sample 2
+     - 0.80019 FS, 0.019 % FS
+     - 0.80145 FS, 0.145 % FS
+   * - sample 3
+     - not run
+     - 0.79987 FS, 0.013 % FS
+   * - power (no mismatch)
+     - 1.484 mW
+     - 1.486 mW
+
+The dc_tracking limit of 1 % FS holds in every sample, with at least 0.85 % FS
+to spare. The records at
++-0.95 FS at slow were not run again.
 
 Near full scale
 ---------------
