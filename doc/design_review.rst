@@ -203,10 +203,13 @@ ran the whole modulator at slow and fast with its internal nodes saved.
        reads past 1 % FS at 0.8 FS.
      - risks dc_tracking on silicon
      - Budget the offset with the factor, and run mod_dc at 0.8 FS in three
-       mismatch samples once, outside CI. Sample 1 read 1.34 % FS, so OTA1's
-       input pair and top sources are still to be sized for offset.
-     - ``make dc-records`` (records/dc_records.toml), recorded in the design
-       note on the DC records; listed in signoff/pending
+       mismatch samples once, outside CI. Sample 1 first read 1.34 % FS.
+       OTA1 now has its own cell with a wider input pair and larger CMFB
+       sink devices, its offset sigma is 0.45 to 0.59 mV, and the three
+       samples read 0.082, 0.145 and 0.013 % FS.
+     - the project's own row ota1_offset, and ``make dc-records``
+       (records/dc_records.toml), recorded in the design notes on the DC
+       records and on OTA1's offset in mismatch
    * - R3-5
      - At the plan's own targets CI needs about 51 minutes on 8 cores, and at
        the first landing's costs about 95, against a limit of 120. The
