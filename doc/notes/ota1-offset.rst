@@ -51,8 +51,8 @@ input-referred offset, were these:
      - 200u/3u
      - 0.19 mV
      - 0.04 mV
-   * - both cascode pairs
-     - 
+   * - cascodes (M8, M9, M12, M13)
+     - 100u/1.5u, 200u/0.5u
      - below 0.03 mV
      - below 0.01 mV
 
@@ -61,14 +61,14 @@ mismatch stays below 0.06 mV for every pair. Two things were not expected.
 The CMFB's share of the sink is the second largest source, because its
 fingers are small (10 um2 per side, nMOS). The kit's length mismatch is a
 fixed 2 nm per device whatever its area, so the pair's 0.24 mV does not
-fall with width, only with a longer or weaker-inverted device.
+fall with width, only with a longer device or one deeper in weak inversion.
 
 Sample 1 again
 --------------
 
-signoff numbers the draws in the order of the expanded netlist, so the
-comparators' input filters and the dacphase cells, which came in after the
-first record, gave every device after them new draws. Today's sample 1 is a
+A sample's seed draws each device's mismatch in the order of the expanded
+netlist, so the comparators' input filters and the dacphase cells, which
+came in after the first record, gave every device after them new draws. Today's sample 1 is a
 different die from the one that read 1.338 % FS. On today's netlist, before
 any resizing, ``signoff sim records/dc_records.toml mod_dc --corner typical
 --at vin_fs=0.8 --samples 2 -j 1`` read 0.114 % FS in sample 1, 0.019 % FS
@@ -174,3 +174,13 @@ are the clean-clone CI run in the README.
      - 8.5 / 13.0 ns
 
 OTA2's gain is now the ota_gain row's worst value at every corner.
+
+Status
+------
+
+Fixed. With ota1, mod_dc at 0.8 FS and typical read 0.082, 0.145 and
+0.013 % FS in mismatch samples 1 to 3, and 0.107 % FS without mismatch, at
+1.486 mW (design note on the DC records). ota1_offset holds 1.9 mV at
+3 sigma by 0.14 mV at fast, where gm per unit current is lowest. The
+crossings of the ranges have not been run again on ota1, apart from ota_dc
+at fast_hot_low_3v0 (design note on the swing at slow and 125 C).
