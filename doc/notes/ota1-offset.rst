@@ -181,6 +181,6 @@ Status
 Fixed. With ota1, mod_dc at 0.8 FS and typical read 0.082, 0.145 and
 0.013 % FS in mismatch samples 1 to 3, and 0.107 % FS without mismatch, at
 1.486 mW (design note on the DC records). ota1_offset holds 1.9 mV at
-3 sigma by 0.14 mV at fast, where gm per unit current is lowest. The
+3 sigma with 0.14 mV to spare at fast, its worst corner. The
 crossings of the ranges have not been run again on ota1, apart from ota_dc
 at fast_hot_low_3v0 (design note on the swing at slow and 125 C).
