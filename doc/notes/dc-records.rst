@@ -82,12 +82,14 @@ integrator 1's DAC array extracted, at typical and 0.8 FS.
      - 1.486 mW
 
 The dc_tracking limit of 1 % FS holds in every sample, with at least 0.85 % FS
-to spare. The records at
-+-0.95 FS at slow were not run again.
+to spare.
 
 Near full scale
 ---------------
 
-At slow both points near full scale read within 0.34 % FS, so the window of
-mod_dc and OTA1's swing hold to 0.95 FS there. The datasheet will state
-+-0.95 FS as the range that was run.
+At slow both points near full scale read within 0.34 % FS in the first
+record, so the window of mod_dc and OTA1's swing hold to 0.95 FS there. With
+ota1, ``signoff sim signoff/dsadc.toml mod_dc --corner slow --at
+vin_fs=0.95,-0.95 -j 2`` read 0.94602 FS (0.398 % FS) and -0.94760 FS
+(0.240 % FS), at 1.29 mW. The datasheet will state +-0.95 FS as the range
+that was run.
