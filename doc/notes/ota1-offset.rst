@@ -183,4 +183,8 @@ Fixed. With ota1, mod_dc at 0.8 FS and typical read 0.082, 0.145 and
 1.486 mW (design note on the DC records). ota1_offset holds 1.9 mV at
 3 sigma with 0.14 mV to spare at fast, its worst corner. The
 crossings of the ranges have not been run again on ota1, apart from ota_dc
-at fast_hot_low_3v0 (design note on the swing at slow and 125 C).
+at fast_hot_low_3v0 (design note on the swing at slow and 125 C) and
+ota_step there (0.106 %, OTA2's kick). int1_settle at fast_wcs_3v0 stopped
+with an unknown subcircuit, because records/crossings.toml does not list
+the dacphase cell among its cells, so int1_settle and int1_start cannot run
+at the crossings until it does.
