@@ -197,8 +197,10 @@ ran the whole modulator at slow and fast with its internal nodes saved.
        int1_settle driven by clkgen and the level shifters. With the
        extracted array the b1 branch's pMOS reference gate lagged by
        0.47 ns at slow, until its pass gates and inverters were widened and
-       the array's upper channel reordered (design note on the DAC charge
-       ahead of the signal charge)
+       the array's upper channel reordered. The contention-free level
+       shifter's steeper P1H then brought the slow corner back to 0.29 ns,
+       which is still open (design note on the DAC charge ahead of the
+       signal charge)
    * - R3-3
      - After the resonator was dropped the SNDR row has only the noise
        budget's 2.8 dB. Six thresholds at 8 mV sigma with a tone whose HD2
@@ -229,7 +231,9 @@ ran the whole modulator at slow and fast with its internal nodes saved.
      - Measured with ngspice rusage. ngspice lowered trtol to 1 wherever the
        logic's XSPICE devices sit, and testmode now sets xtrtol=7; the
        reading is incremental (228 half-periods). Lifting the 0.25 ns step
-       limit stopped every run at a falling clock edge, so it stays.
+       limit stopped every run at a falling clock edge, so it stays, and a
+       looser truncation tolerance (trtol 20) saved a third of the Newton
+       iterations but stopped one of three mod_dc runs the same way.
      - CI wall time and minutes per bench in the README; the design note on
        the clock-edge stop
    * - R3-6
