@@ -354,3 +354,178 @@ The row stays open after its second attempt. The next step is to sense an
 earlier node than P1H, for example the level shifter's own X node, which
 leads P1H by its two output inverters, so that the DAC chain starts before
 P1H rises.
+
+Early output of the level shifter
+---------------------------------
+
+Change
+~~~~~~
+
+The third attempt starts the DAC chain from an earlier event than P1H. Each
+level shifter now has a fourth output, OUTE, from its own hv inverter on XB
+(5u pMOS, 2u nMOS). When IN rises, XB is the first node to fall, and OUTE
+rises together with X, two stages (Y and the output driver) ahead of OUT. The
+dacphase cells take P1HE and P2HE, the OUTE of the P1 and P2 shifters, on
+both hv devices of each phase in place of P1H and P2H. The samplers and the
+CMFBs stay on P1H and P2H.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Driver
+     - Loads
+   * - P1HE, P2HE
+     - MPE and MNE of the P1 or P2 shifter, 5u/2u
+     - the 8u hv nMOS and the 0.5u hv pMOS of both dacphase cells, and 70 fF
+       of wire (350 um of Metal2 beside P1H or P2H)
+
+We tapped XB through an inverter rather than X itself. X rises through the
+two series pull-ups MP2 and MC2, and two 8u gates with their wire would slow
+X, and with it P1H. The new inverter adds only its own gate to XB, whose
+falling edge comes from the 16u pull-down. P1HE swings to VDDH and drives hv
+gates only.
+
+P1D is still the AND of P1 and P1HE, so it never rises before P1, and it
+still falls with P1 through dacphase's lv pull-up. The falling edge of OUTE
+waits for XB to rise, which does not matter for the same reason.
+
+Sizing
+~~~~~~
+
+The pMOS of the new inverter sets how far P1HE leads P1H. A weaker pMOS
+delays the DAC gates more at slow than at fast, so we picked the width that
+leaves the most margin at the two corners together (clkgen bench, signoff
+sim, extracted array, earliest to latest gate):
+
+.. list-table::
+   :header-rows: 1
+
+   * - MPE width
+     - Slow
+     - Fast
+   * - 6u
+     - -0.083 to +0.088 ns
+     - -0.145 to -0.084 ns
+   * - 5u, kept
+     - -0.056 to +0.116 ns
+     - -0.129 to -0.069 ns
+   * - 4u
+     - -0.019 to +0.154 ns
+     - -0.108 to -0.047 ns
+
+With 6u the typical corner read -0.117 to -0.021 ns.
+
+Result
+~~~~~~
+
+From signoff sim of the clkgen bench with the extracted array, two transfers
+per run. The level shifter's delay is from P1 or P2 to P1H or P2H, rising
+and falling edges:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Skew, earliest to latest gate
+     - Gap
+     - Select margin
+     - Level shifter, rising and falling
+     - VDDH power
+   * - typical
+     - -0.097 to -0.001 ns
+     - 1.263 ns
+     - 1.439 ns
+     - 0.628 and 0.552 ns
+     - 260 uW
+   * - slow
+     - -0.056 to +0.116 ns
+     - 1.190 ns
+     - 1.417 ns
+     - 0.894 and 0.777 ns
+     - 210 uW
+   * - fast
+     - -0.129 to -0.069 ns
+     - 1.471 ns
+     - 1.478 ns
+     - 0.529 and 0.476 ns
+     - 317 uW
+
+charge_skew is met at all three corners. At every corner the latest gate
+is still the b1 branch's pMOS reference gate (XB0 or YB0), and the earliest
+is dac_array2's nMOS reference gate of unit 0. The same bench at slow
+before the change read +0.120 to +0.290 ns, a gap of 1.195 ns, a select
+margin of 1.484 ns, 0.851 and 0.794 ns through the shifter and 173 uW.
+
+The rising delay of the shifter grows by 0.04 ns at slow, because XB now
+carries the new inverter's gate, and it stays 0.11 ns inside the 1 ns of
+levelshift_delay. The select margin shrinks by about 0.07 ns at slow,
+because P1D now rises ahead of P1H. The VDDH power grows by 38 uW at slow,
+mostly the new wire, and stays within the 0.5 mW that the architecture
+gives the level shifters and hv gates at typical.
+
+We saved the chain in a scratch copy of the slow run (the transfer into
+phase 1 at 55 ns, every time against P1H at half swing):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Time
+   * - XB of the P1 shifter, falling through half of VDDH
+     - -0.465 ns
+   * - X, rising
+     - -0.237 ns
+   * - N1 in integrator 1's dacphase, falling through half of VDD
+     - -0.170 ns
+   * - P1HE, rising through half of VDDH
+     - -0.149 ns
+   * - P1D
+     - -0.067 ns
+   * - X0
+     - +0.020 ns
+   * - XB0
+     - +0.107 ns
+
+The hv nMOS still trips well below half of P1HE's swing, so N1 falls before
+P1HE reaches half swing. The array's own chain from P1D to XB0 takes
+0.17 ns, about what it took before.
+
+Other rows
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Figure
+   * - int1_settle, slow, -40 and 125 C (signoff sim, extracted array)
+     - 10.9 and 14.7 ns
+   * - int1_settle, fast, -40 and 125 C (signoff sim, extracted array)
+     - 8.3 and 12.9 ns
+   * - planted level-shifter fault, clkgen at slow in a patched copy of
+       the project (signoff sim, extracted array)
+     - late_phase_gap -0.167 ns, still caught
+   * - quantizer, slow (signoff sim, schematic)
+     - effective thresholds within 3.75 mV
+   * - clkgen with the schematic array (``--schematic``), slow
+     - skew -0.056 to +0.045 ns, gap 1.43 ns, select margin 1.40 ns
+   * - whole modulator, scratch copy of mod_dc at typical, 0.1 FS, six
+       half-periods
+     - the netlist with the new ports reads and runs, and the codes toggle;
+       too short for a mean code
+
+P1HE overshoots VDDH for about 0.25 ns after P1 falls, and reaches 3.78 V
+at fast (VDDH 3.6 V) in a scratch copy of the fast clkgen run, where P1H
+reaches 3.64 V. The kick comes from dacphase: when P1 falls, N1 and S1 rise
+under the hv nMOS, which is still fully on, and its channel couples into
+P1HE. A 4u MNE did not change it (3.78 V), because the kick comes before XB
+rises.
+
+Not rerun
+~~~~~~~~~
+
+mod_dc, testmode and int1_start were not run again through signoff after
+this change. Their decks and the modulator netlist carry the new ports, and
+only the short mod_dc run above has read them. The power row should rise by
+about 0.04 mW from the VDDH figures above.

@@ -105,8 +105,12 @@ keeper gives 14 uA (operating point of the two devices alone).
    * - MPOB, MNOB
      - 8u, 4u
      - OUTB from YB
+   * - MPE, MNE
+     - 5u, 2u
+     - OUTE from XB, the early phase of the dacphase cells
 
 When IN rises, MN1 pulls XB down, MP2 and MC2 raise X, Y falls and OUT rises.
+OUTE rises together with X, from its own inverter on XB.
 When IN falls, INB rises, MN2 pulls X down, Y rises and OUT falls. The rising
 edge passes the weak 1.08 V stage and three stages driven at VDDH, the falling
 edge the lv inverter, the weak stage and two stages at VDDH.
