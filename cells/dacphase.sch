@@ -26,16 +26,15 @@ C {lab_pin.sym} 380 30 0 1 {name=l6 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 380 0 0 1 {name=l7 sig_type=std_logic lab=VDD}
 T {holds the node high until P1HE rises} 420 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=MNB1 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 -30 0 1 {name=l8 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 740 -30 0 1 {name=l8 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 700 0 0 0 {name=l9 sig_type=std_logic lab=P1HE}
-C {lab_pin.sym} 740 30 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 30 0 1 {name=l10 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 740 0 0 1 {name=l11 sig_type=std_logic lab=VSS}
 T {8u: trips early on the rising P1HE} 780 45 0 0 0.2 0.2 {}
-T {The hv nMOS sits at VSS, below the lv one. Next to N1 its channel rose with N1 when P1 fell and kicked P1HE 0.18 V above VDDH at fast.} 720 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=MNA1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 1 {name=l12 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 1100 -30 0 1 {name=l12 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 1060 0 0 0 {name=l13 sig_type=std_logic lab=P1}
-C {lab_pin.sym} 1100 30 0 1 {name=l14 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 1100 30 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1100 0 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MPD1 l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l16 sig_type=std_logic lab=VDD}
@@ -60,14 +59,14 @@ C {lab_pin.sym} 340 440 0 0 {name=l29 sig_type=std_logic lab=P2HE}
 C {lab_pin.sym} 380 470 0 1 {name=l30 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 380 440 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 440 0 0 {name=MNB2 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 410 0 1 {name=l32 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 740 410 0 1 {name=l32 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 700 440 0 0 {name=l33 sig_type=std_logic lab=P2HE}
-C {lab_pin.sym} 740 470 0 1 {name=l34 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 470 0 1 {name=l34 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 740 440 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 440 0 0 {name=MNA2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 410 0 1 {name=l36 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 1100 410 0 1 {name=l36 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 1060 440 0 0 {name=l37 sig_type=std_logic lab=P2}
-C {lab_pin.sym} 1100 470 0 1 {name=l38 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 1100 470 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1100 440 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MPD2 l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l40 sig_type=std_logic lab=VDD}
