@@ -414,7 +414,8 @@ sim, extracted array, earliest to latest gate):
      - -0.019 to +0.154 ns
      - -0.108 to -0.047 ns
 
-With 6u the typical corner read -0.117 to -0.021 ns.
+With 6u the typical corner read -0.117 to -0.021 ns, and with 5u -0.097 to
+-0.001 ns.
 
 Result
 ~~~~~~
@@ -451,18 +452,21 @@ and falling edges:
      - 0.529 and 0.476 ns
      - 317 uW
 
-charge_skew is met at all three corners. At every corner the latest gate
-is still the b1 branch's pMOS reference gate (XB0 or YB0), and the earliest
-is dac_array2's nMOS reference gate of unit 0. The same bench at slow
-before the change read +0.120 to +0.290 ns, a gap of 1.195 ns, a select
-margin of 1.484 ns, 0.851 and 0.794 ns through the shifter and 173 uW.
+charge_skew is met at all three corners, with 84 ps of margin at slow and
+71 ps at fast. At every corner the latest gate is still the b1 branch's
+pMOS reference gate (XB0 or YB0), and the earliest is dac_array2's nMOS
+reference gate of unit 0. The same bench at slow before the change read
++0.120 to +0.290 ns (run again for this comparison), a gap of 1.195 ns, a
+select margin of 1.484 ns, 0.851 and 0.794 ns through the shifter and
+173 uW.
 
 The rising delay of the shifter grows by 0.04 ns at slow, because XB now
 carries the new inverter's gate, and it stays 0.11 ns inside the 1 ns of
 levelshift_delay. The select margin shrinks by about 0.07 ns at slow,
-because P1D now rises ahead of P1H. The VDDH power grows by 38 uW at slow,
-mostly the new wire, and stays within the 0.5 mW that the architecture
-gives the level shifters and hv gates at typical.
+because the DAC phases now rise ahead of P1H and P2H. The VDDH power grows
+by 38 uW at slow. The new wire accounts for about 25 uW of it (70 fF at
+3.0 V and 20 MHz on each of two shifters). At typical the 260 uW stay within
+the 0.5 mW that the architecture gives the level shifters and hv gates.
 
 We saved the chain in a scratch copy of the slow run (the transfer into
 phase 1 at 55 ns, every time against P1H at half swing):
@@ -491,6 +495,32 @@ The hv nMOS still trips well below half of P1HE's swing, so N1 falls before
 P1HE reaches half swing. The array's own chain from P1D to XB0 takes
 0.17 ns, about what it took before.
 
+Overshoot of P1HE
+~~~~~~~~~~~~~~~~~
+
+P1HE overshoots VDDH for about 0.25 ns after P1 falls. It reaches 3.78 V at
+fast (VDDH 3.6 V) in a scratch copy of the fast clkgen run, where P1H
+reaches 3.64 V. A second run with a 4u MNE still read 3.78 V, and there the
+peak came 0.12 ns after dacphase's N1 rose through half swing and before XB
+did. So the kick comes from dacphase and not from the shifter. When P1
+falls, N1 and the node below it rise under the hv nMOS, which is still fully on,
+and its channel couples into P1HE. At that moment the hv gates on P1HE see
+at most about 2.5 V to their own channel. MNE, which is off, sees 3.78 V from
+drain to gate and source.
+
+We tried the stack the other way round, with the hv nMOS at VSS and the lv
+nMOS next to N1, in scratch copies and then in signoff sim. P1HE then
+peaked at 3.63 V at fast and 3.03 V at slow (VDDH 3.0 V), and the clkgen
+bench read a skew of -0.087 to +0.011, -0.043 to +0.128 and -0.119 to
+-0.057 ns at typical, slow and fast, with the gap 0.22 ns wider at slow.
+N1 shared its charge with the node below it when P1 rose, but stayed above
+1.045 V at slow (VDD 1.08 V). int1_settle read 11.0 and 14.7 ns at slow and
+8.4 and 12.9 ns at fast. We put the first order back, because with the
+planted level-shifter fault the slow clkgen run of a patched copy then
+failed its operating point (gmin and source stepping, singular matrix at
+dac_array2's Y0), so late_phase_gap gave no value there instead of a
+negative one. The overshoot stays open.
+
 Other rows
 ~~~~~~~~~~
 
@@ -503,24 +533,18 @@ Other rows
      - 10.9 and 14.7 ns
    * - int1_settle, fast, -40 and 125 C (signoff sim, extracted array)
      - 8.3 and 12.9 ns
-   * - planted level-shifter fault, clkgen at slow in a patched copy of
-       the project (signoff sim, extracted array)
-     - late_phase_gap -0.167 ns, still caught
    * - quantizer, slow (signoff sim, schematic)
      - effective thresholds within 3.75 mV
+   * - planted level-shifter fault, clkgen at slow in a patched copy of
+       the project (signoff sim, extracted array)
+     - late_phase_gap -0.167 ns and a falling delay of 2.57 ns, still
+       caught
    * - clkgen with the schematic array (``--schematic``), slow
      - skew -0.056 to +0.045 ns, gap 1.43 ns, select margin 1.40 ns
    * - whole modulator, scratch copy of mod_dc at typical, 0.1 FS, six
        half-periods
-     - the netlist with the new ports reads and runs, and the codes toggle;
-       too short for a mean code
-
-P1HE overshoots VDDH for about 0.25 ns after P1 falls, and reaches 3.78 V
-at fast (VDDH 3.6 V) in a scratch copy of the fast clkgen run, where P1H
-reaches 3.64 V. The kick comes from dacphase: when P1 falls, N1 and S1 rise
-under the hv nMOS, which is still fully on, and its channel couples into
-P1HE. A 4u MNE did not change it (3.78 V), because the kick comes before XB
-rises.
+     - the netlist with the new ports reads and runs, and the codes toggle.
+       The run is too short for a mean code.
 
 Not rerun
 ~~~~~~~~~
