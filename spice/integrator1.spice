@@ -5,8 +5,8 @@
 
 xsampler INP INN VCMI IA IB P1H P2H TSH TSHB VSS sampler
 
-* The DAC's reference plates connect on phases that wait for the level-shifted ones, so that
-* they meet the input plates' hv switches on one edge.
+* The DAC's reference plates connect on phases raised by the level shifters' early outputs,
+* so that they meet the input plates' hv switches on one edge.
 xphase P1 P2 P1HE P2HE P1D P2D VDD VSS dacphase
 xdac IA IB S1P S1N X1P X1N VREFP VREFN VCMX D0 D1 D2 D3 D4 D5 P1D P2D P1E P2E VDD VSS dac_array
 
