@@ -541,6 +541,8 @@ Other rows
        caught
    * - clkgen with the schematic array (``--schematic``), slow
      - skew -0.056 to +0.045 ns, gap 1.43 ns, select margin 1.40 ns
+   * - int1_start, typical (signoff sim, extracted array)
+     - 2.0 mV
    * - whole modulator, scratch copy of mod_dc at typical, 0.1 FS, six
        half-periods
      - the netlist with the new ports reads and runs, and the codes toggle.
@@ -549,7 +551,7 @@ Other rows
 Not rerun
 ~~~~~~~~~
 
-mod_dc, testmode and int1_start were not run again through signoff after
-this change. Their decks and the modulator netlist carry the new ports, and
+mod_dc and testmode were not run again through signoff after this change,
+nor int1_start at slow and fast. Their decks and the modulator netlist carry the new ports, and
 only the short mod_dc run above has read them. The power row should rise by
 about 0.04 mW from the VDDH figures above.
