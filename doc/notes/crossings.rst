@@ -281,3 +281,42 @@ The short benches took 46 minutes of wall time, from 01:58 to 02:44 UTC,
 and the last int1_start runs went on to 03:01. The
 machine was shared with other simulations throughout, so the times are
 those of a loaded machine.
+
+On the final comparator
+-----------------------
+
+The comparators' input filters, the contention-free level shifter with its
+early output, the dacphase cells, OTA1's own cell and the redrawn unit
+drivers of integrator 1's array all came in after the record above. The
+configuration now lists dacphase and ota1, takes integrator 1's array from
+its layout as the sign-off configuration does, and adds the clkgen and
+quantizer benches with the project's own rows.
+
+comp_offset ran again on the final comparator (signoff sim of
+records/crossings.toml, 10 mismatch samples, -j 2, beside other
+simulations). The comparator has not changed since.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - comp_offset sigma (mV)
+     - Sample offsets (mV)
+   * - slow_cold_3v0
+     - 3.57
+     - -19.06 to -9.06
+   * - fast_hot_low_3v0
+     - 5.46
+     - -21.12 to -5.87
+   * - slow_bcs_3v0
+     - 3.53
+     - -19.09 to -9.09
+   * - fast_wcs_3v0
+     - 3.86
+     - -16.45 to -6.05
+
+All four are met. ota_dc and ota_step on OTA1's own cell were run at
+fast_hot_low_3v0 only (design note on OTA1's offset in mismatch, 44.5 dB at
++0.21 V per side, still missed). ota_dc, ota_step, clkgen, int1_settle,
+quantizer, int1_start and dac_units have not yet run at every crossing on
+the final cells, so the crossings stay open in signoff/pending.
