@@ -31,17 +31,17 @@ rclk clk_src clk 50
 
 * clocks as in the modulator
 xclk clk p1e p2e p1 p2 cmpck ckr vdd 0 clkgen
-xls1 p1 p1h p1hb p1he vdd vddh 0 levelshift
-xls2 p2 p2h p2hb p2he vdd vddh 0 levelshift
-xlsts 0 tsh tshb tshe vdd vddh 0 levelshift
+xls1 p1 p1h p1hb vdd vddh 0 levelshift
+xls2 p2 p2h p2hb vdd vddh 0 levelshift
+xlsts 0 tsh tshb vdd vddh 0 levelshift
 xbias vdd 0 vbp vbpc vbnc vbn vcmx vcmo bias
 
 * Both integrators carry every phase load of the loop. Only the comparators' inputs are
 * cut from OTA2, so that the codes follow the bench.
 xint1 inp inn vcmi x1p x1n vrefp vrefn vcmx vcmo vbp vbpc vbnc vbn
-+ d0 d1 d2 d3 d4 d5 p1 p2 p1e p2e p1h p2h p1he p2he tsh tshb 0 0 vdd 0 integrator1
++ d0 d1 d2 d3 d4 d5 p1 p2 p1e p2e p1h p2h tsh tshb 0 0 vdd 0 integrator1
 xint2 x1p x1n out2p out2n vrefp vrefn vcmx vmid vbp vbpc vbnc vbn
-+ d0 d1 d2 d3 d4 d5 p1 p2 p1e p2e p1h p2h p1he p2he 0 0 vdd 0 integrator2
++ d0 d1 d2 d3 d4 d5 p1 p2 p1e p2e p1h p2h 0 0 vdd 0 integrator2
 
 * Comparator input steps between -0.1 and +0.1 V in the middle of each phase, so that both inner
 * comparators flip at every strobe with 50 mV of overdrive, well clear of their systematic offset

@@ -33,11 +33,11 @@ rinn inn_src inn 1k
 vclk clk_src 0 pulse({vdd} 0 23.5n 0.2n 0.2n 24.8n 50n 5)
 rclk clk_src clk 50
 xclk clk p1e p2e p1 p2 cmpck ckr vdd 0 clkgen
-xls1 p1 p1h p1hb p1he vdd vddh 0 levelshift
-xls2 p2 p2h p2hb p2he vdd vddh 0 levelshift
+xls1 p1 p1h p1hb vdd vddh 0 levelshift
+xls2 p2 p2h p2hb vdd vddh 0 levelshift
 
 * normal mode
-xlsts 0 tsh tshb tshe vdd vddh 0 levelshift
+xlsts 0 tsh tshb vdd vddh 0 levelshift
 
 * Code 0 while X1 climbs by 0.04 V a transfer, then code 6 from the gap before half-period 9,
 * 2 ns after the CLK edge, when every DAC late phase is low at each corner.
@@ -51,7 +51,7 @@ rd4 d_src d4 50
 rd5 d_src d5 50
 
 xint1 inp inn vcmi x1p x1n vrefp vrefn vcmx vcmo vbp vbpc vbnc vbn
-+ d0 d1 d2 d3 d4 d5 p1 p2 p1e p2e p1h p2h p1he p2he tsh tshb 0 0 vdd 0 integrator1
++ d0 d1 d2 d3 d4 d5 p1 p2 p1e p2e p1h p2h tsh tshb 0 0 vdd 0 integrator1
 
 * next stage: the second integrator's sampler, its summing nodes at the OTA's input level
 xload x1p x1n vcmx vcmx vcmx p1h p2h p1e p2e 0 sampler2

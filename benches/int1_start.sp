@@ -31,13 +31,13 @@ rclk clk_src clk 50
 
 * clocks, level shifters and bias as in the modulator; DAC held at mid-scale
 xclk clk p1e p2e p1 p2 cmpck ckr vdd 0 clkgen
-xls1 p1 p1h p1hb p1he vdd vddh 0 levelshift
-xls2 p2 p2h p2hb p2he vdd vddh 0 levelshift
-xlsts 0 tsh tshb tshe vdd vddh 0 levelshift
-xlsrst 0 rsth rsthb rsthe vdd vddh 0 levelshift
+xls1 p1 p1h p1hb vdd vddh 0 levelshift
+xls2 p2 p2h p2hb vdd vddh 0 levelshift
+xlsts 0 tsh tshb vdd vddh 0 levelshift
+xlsrst 0 rsth rsthb vdd vddh 0 levelshift
 xbias vdd 0 vbp vbpc vbnc vbn vcmx vcmo bias
 xint1 inp inn vcmi x1p x1n vrefp vrefn vcmx vcmo vbp vbpc vbnc vbn
-+ 0 0 0 vdd vdd vdd p1 p2 p1e p2e p1h p2h p1he p2he tsh tshb 0 rsth vdd 0 integrator1
++ 0 0 0 vdd vdd vdd p1 p2 p1e p2e p1h p2h tsh tshb 0 rsth vdd 0 integrator1
 
 * next stage: sampler2 and its VCMX load
 xs2 x1p x1n s2p s2n vcmx p1h p2h p1e p2e 0 sampler2

@@ -25,8 +25,8 @@ bclk clk_src 0 v = {vdd / 2} * (1 + tanh(100 * sin(2 * pi * (time - 12.5n) / tcl
 rclk clk_src clk 50
 
 xclk clk p1e p2e p1 p2 cmpck ckr vdd 0 clkgen
-xls1 p1 p1h p1hb p1he vdd vddh 0 levelshift
-xls2 p2 p2h p2hb p2he vdd vddh 0 levelshift
+xls1 p1 p1h p1hb vdd vddh 0 levelshift
+xls2 p2 p2h p2hb vdd vddh 0 levelshift
 xbias vdd 0 vbp vbpc vbnc vbn vcmx vcmo bias
 
 * X1 from OTA1's output, about 500 ohm and 1 pF, at VCMO. A transfer moves OUT2 by about 1.5 times
@@ -51,7 +51,7 @@ vfhi fhi_src 0 {vdd}
 rfhi fhi_src fhi 50
 
 xint2 x1p x1n out2p out2n vrefp vrefn vcmx vmid vbp vbpc vbnc vbn
-+ d0 d1 d2 d3 d4 d5 p1 p2 p1e p2e p1h p2h p1he p2he 0 0 vdd 0 integrator2
++ d0 d1 d2 d3 d4 d5 p1 p2 p1e p2e p1h p2h 0 0 vdd 0 integrator2
 xquant out2p out2n vrefp vrefn cmpck ckr fen fen fen fen fen fen 0 0 0 fhi fhi fhi
 + d0 d1 d2 d3 d4 d5 q10 q11 q12 q13 q14 q15 q20 q21 q22 q23 q24 q25 vmid vdd 0 quantizer
 

@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {DAC late phases, each raised by the level shifter's early output} 0 -200 0 0 0.4 0.4 {}
+T {DAC late phases, each raised by its level-shifted phase} 0 -200 0 0 0.4 0.4 {}
 C {ipin.sym} -400 0 0 0 {name=p0 lab=P1}
 C {ipin.sym} -400 30 0 0 {name=p1 lab=P2}
-C {ipin.sym} -400 60 0 0 {name=p2 lab=P1HE}
-C {ipin.sym} -400 90 0 0 {name=p3 lab=P2HE}
+C {ipin.sym} -400 60 0 0 {name=p2 lab=P1H}
+C {ipin.sym} -400 90 0 0 {name=p3 lab=P2H}
 C {opin.sym} -400 120 0 0 {name=p4 lab=P1D}
 C {opin.sym} -400 150 0 0 {name=p5 lab=P2D}
 C {iopin.sym} -400 180 0 0 {name=p6 lab=VDD}
@@ -21,16 +21,16 @@ C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 0 0 0 {name=MPB1 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 1 {name=l4 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 340 0 0 0 {name=l5 sig_type=std_logic lab=P1HE}
+C {lab_pin.sym} 340 0 0 0 {name=l5 sig_type=std_logic lab=P1H}
 C {lab_pin.sym} 380 30 0 1 {name=l6 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 380 0 0 1 {name=l7 sig_type=std_logic lab=VDD}
-T {holds the node high until P1HE rises} 420 45 0 0 0.2 0.2 {}
+T {holds the node high until P1H rises} 420 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=MNB1 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 1 {name=l8 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 700 0 0 0 {name=l9 sig_type=std_logic lab=P1HE}
+C {lab_pin.sym} 700 0 0 0 {name=l9 sig_type=std_logic lab=P1H}
 C {lab_pin.sym} 740 30 0 1 {name=l10 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 740 0 0 1 {name=l11 sig_type=std_logic lab=VSS}
-T {8u: trips early on the rising P1HE} 780 45 0 0 0.2 0.2 {}
+T {8u: trips early on the rising P1H} 780 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=MNA1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 1 {name=l12 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 1060 0 0 0 {name=l13 sig_type=std_logic lab=P1}
@@ -55,12 +55,12 @@ C {lab_pin.sym} 20 470 0 1 {name=l26 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 20 440 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 440 0 0 {name=MPB2 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 410 0 1 {name=l28 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 340 440 0 0 {name=l29 sig_type=std_logic lab=P2HE}
+C {lab_pin.sym} 340 440 0 0 {name=l29 sig_type=std_logic lab=P2H}
 C {lab_pin.sym} 380 470 0 1 {name=l30 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 380 440 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 440 0 0 {name=MNB2 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 410 0 1 {name=l32 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 700 440 0 0 {name=l33 sig_type=std_logic lab=P2HE}
+C {lab_pin.sym} 700 440 0 0 {name=l33 sig_type=std_logic lab=P2H}
 C {lab_pin.sym} 740 470 0 1 {name=l34 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 740 440 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 440 0 0 {name=MNA2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -8,7 +8,6 @@ T {VDD to VDDH level shifter with cut-off pull-ups} 0 -200 0 0 0.4 0.4 {}
 C {ipin.sym} -300 0 0 0 {name=p0 lab=IN}
 C {opin.sym} -300 30 0 0 {name=p1 lab=OUT}
 C {opin.sym} -300 60 0 0 {name=p2 lab=OUTB}
-C {opin.sym} -300 180 0 0 {name=p6 lab=OUTE}
 C {iopin.sym} -300 90 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -300 120 0 0 {name=p4 lab=VDDH}
 C {iopin.sym} -300 150 0 0 {name=p5 lab=VSS}
@@ -120,18 +119,6 @@ C {lab_pin.sym} 1100 670 0 1 {name=l68 lab=OUTB}
 C {lab_pin.sym} 1060 700 0 0 {name=l69 lab=YB}
 C {lab_pin.sym} 1100 730 0 1 {name=l70 lab=VSS}
 C {lab_pin.sym} 1100 700 0 1 {name=l71 lab=VSS}
-T {early output for the DAC phase cells} 1440 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 480 0 0 {name=MPE l=0.4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 450 0 1 {name=l72 lab=VDDH}
-C {lab_pin.sym} 1420 480 0 0 {name=l73 lab=XB}
-C {lab_pin.sym} 1460 510 0 1 {name=l74 lab=OUTE}
-C {lab_pin.sym} 1460 480 0 1 {name=l75 lab=VDDH}
-T {5u/2u on XB: rises with X, two stages ahead of OUT, and keeps its wire off X} 1500 525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 480 0 0 {name=MNE l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 450 0 1 {name=l76 lab=OUTE}
-C {lab_pin.sym} 1780 480 0 0 {name=l77 lab=XB}
-C {lab_pin.sym} 1820 510 0 1 {name=l78 lab=VSS}
-C {lab_pin.sym} 1820 480 0 1 {name=l79 lab=VSS}
 T {Wire loads at 0.2 fF per um of routed Metal2} 0 900 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1050 0 0 {name=CWIN model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 0 1020 0 0 {name=lw0a sig_type=std_logic lab=IN}
@@ -140,12 +127,8 @@ T {50 um from clkgen or the macro edge} 40 1095 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 400 1050 0 0 {name=CWOUT model=cparasitic C=70f spiceprefix=X}
 C {lab_pin.sym} 400 1020 0 0 {name=lw1a sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 400 1080 0 0 {name=lw1b sig_type=std_logic lab=VSS}
-T {350 um to both samplers and CMFBs} 440 1095 0 0 0.15 0.15 {}
+T {350 um to both samplers, CMFBs and DAC phase cells} 440 1095 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 800 1050 0 0 {name=CWOUTB model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 800 1020 0 0 {name=lw2a sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 800 1080 0 0 {name=lw2b sig_type=std_logic lab=VSS}
 T {150 um to the input sampler's test short} 840 1095 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 1050 0 0 {name=CWOUTE model=cparasitic C=70f spiceprefix=X}
-C {lab_pin.sym} 1200 1020 0 0 {name=lw3a sig_type=std_logic lab=OUTE}
-C {lab_pin.sym} 1200 1080 0 0 {name=lw3b sig_type=std_logic lab=VSS}
-T {350 um beside OUT to both DAC phase cells} 1240 1095 0 0 0.15 0.15 {}

@@ -555,3 +555,18 @@ mod_dc and testmode were not run again through signoff after this change,
 nor int1_start at slow and fast. Their decks and the modulator netlist carry the new ports, and
 only the short mod_dc run above has read them. The power row should rise by
 about 0.04 mW from the VDDH figures above.
+
+Withdrawn
+~~~~~~~~~
+
+The early output was merged and a clean-clone CI run was started on it. Its
+testmode run at fast, mismatch sample 1, stopped at 0.787 us with
+"Timestep too small" (cause unrecorded), so testmode_reading could not be
+judged there, and the run was stopped. The nine mod_dc runs of the same CI
+run had finished. We have not found whether the new net or only the
+changed circuit moved the run onto one of the stops described in the design
+note on the clock-edge stop. The change was taken out again, and the design
+keeps dacphase on P1H and P2H, with the slow corner at +0.29 ns. The row
+stays open on its third attempt with that figure. The early output, with a
+fix for P1HE's overshoot and a testmode run at fast that goes through, is
+the way to close it.

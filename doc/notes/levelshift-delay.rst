@@ -105,12 +105,8 @@ keeper gives 14 uA (operating point of the two devices alone).
    * - MPOB, MNOB
      - 8u, 4u
      - OUTB from YB
-   * - MPE, MNE
-     - 5u, 2u
-     - OUTE from XB, the early phase of the dacphase cells
 
 When IN rises, MN1 pulls XB down, MP2 and MC2 raise X, Y falls and OUT rises.
-OUTE rises together with X, from its own inverter on XB.
 When IN falls, INB rises, MN2 pulls X down, Y rises and OUT falls. The rising
 edge passes the weak 1.08 V stage and three stages driven at VDDH, the falling
 edge the lv inverter, the weak stage and two stages at VDDH.
@@ -237,16 +233,3 @@ where the first cell gave 5.10 mV at typical in the same bench (signoff sim,
 schematic). mod_dc and testmode were not run again with the new cell, so the
 power row, which should rise by about 0.09 mW from the VDDH figures above, and
 the conversion itself are still to be checked.
-
-Early output
-------------
-
-The cell now also drives OUTE from an inverter on XB, which raises the
-dacphase cells' phases ahead of P1H and P2H (design note on the DAC charge
-ahead of the signal charge). With it the clkgen bench reads 0.628 and
-0.552 ns at typical, 0.894 and 0.777 ns at slow and 0.529 and 0.476 ns at
-fast, rising and falling (signoff sim, extracted array). The rising edge is
-about 0.04 ns slower at slow than before, because XB carries the new
-inverter's gate. The planted fault is still caught, as listed in that note.
-OUTE itself overshoots VDDH by up to 0.18 V at fast, kicked from the
-dacphase cells, which that note describes as open.

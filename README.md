@@ -21,7 +21,7 @@ INP/INN --[sampler]--+--[ota+cmfb]--X1--[sampler2]--+--[ota+cmfb]--V--[quantizer
                      ^                                                     |
                      +---- unit select (comparator bit or FORCE_VAL) ------+
 CLK --> [clkgen] --> P1E P2E P1 P2 CMPCK CKR --> [levelshift] --> P1H P2H TSH (VDDH)
-P1 P2 and the shifters' early P1HE P2HE --> [dacphase], one per integrator --> P1D P2D (DAC reference plates)
+P1 P2 and P1H P2H --> [dacphase], one per integrator --> P1D P2D (DAC reference plates)
 [bias] --> OTA bias voltages, VCMX, VCMO
 ```
 
@@ -52,7 +52,7 @@ have not been run again with ota1.
 | effective_thresholds (the project's own) | at most 10 mV | 5.1, 5.0 and 5.5 mV | quantizer | met |
 | late_phase_gap (the project's own) | at least 0 ns | 0.96, 0.87 and 1.12 ns | clkgen | met |
 | select_margin (the project's own) | at least 0 ns | 1.58, 1.73 and 1.59 ns | clkgen | met |
-| charge_skew (the project's own) | within +-0.2 ns | -0.097 to -0.001, -0.056 to +0.116 and -0.129 to -0.069 ns, from signoff sim runs with the level shifter's early output (design note on the DAC charge ahead of the signal charge) | clkgen, extracted array | met |
+| charge_skew (the project's own) | within +-0.2 ns | up to 0.22, 0.47 and 0.09 ns | clkgen | not met at typical and slow, pending |
 | model_agreement | at most 0.5 %FS | not built | mod_dc | pending |
 | sndr, sfdr | at least 62 dB, 72 dB (stretch) | not built | model | pending |
 | logic rows | | not built | logic_sim, logic_flow | pending |
