@@ -285,8 +285,8 @@ those of a loaded machine.
 On the final comparator
 -----------------------
 
-The comparators' input filters, the contention-free level shifter with its
-early output, the dacphase cells, OTA1's own cell and the redrawn unit
+The comparators' input filters, the contention-free level shifter, the
+dacphase cells, OTA1's own cell and the redrawn unit
 drivers of integrator 1's array all came in after the record above. The
 configuration now lists dacphase and ota1, takes integrator 1's array from
 its layout as the sign-off configuration does, and adds the clkgen and

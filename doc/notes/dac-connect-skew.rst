@@ -562,8 +562,9 @@ Withdrawn
 The early output was merged and a clean-clone CI run was started on it. Its
 testmode run at fast, mismatch sample 1, stopped at 0.787 us with
 "Timestep too small" (cause unrecorded), so testmode_reading could not be
-judged there, and the run was stopped. The nine mod_dc runs of the same CI
-run had finished. We have not found whether the new net or only the
+judged there, and the run was stopped. Its nine mod_dc runs gave no figure
+either: a second CI run shared the machine, and each ran past its 30-minute
+limit. We have not found whether the new net or only the
 changed circuit moved the run onto one of the stops described in the design
 note on the clock-edge stop. The change was taken out again, and the design
 keeps dacphase on P1H and P2H, with the slow corner at +0.29 ns. The row
