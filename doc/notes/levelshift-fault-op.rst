@@ -22,15 +22,16 @@ is marginal with or without the fault.
 What we tried
 -------------
 
-In scratch copies of the failing run: rshunt 1e9 in place of 1e12, and a
-milder slip (MN2 drawn 4 um instead of 16 um). Neither run found an
-operating point.
+In scratch copies of the failing run: rshunt 1e9 in place of 1e12, a
+milder slip (MN2 drawn 4 um instead of 16 um), and .ic at 0.6 V on the
+twelve floating reference plates of dac_array2's b3 branch. None of these
+runs found an operating point. With the same .ic the unpatched run still
+met the singular matrix at t0n_ref first and again converged only through
+gmin stepping.
 
 Status
 ------
 
 Open, with its row in signoff/pending. The planted case stays as it is. The
 next step is a starting point for clkgen that does not depend on gmin
-stepping, for example initial conditions on the floating reference plates
-of dac_array2's b3 branch, or the short-transient start that int1_settle
-uses.
+stepping, for example the short-transient start that int1_settle uses.

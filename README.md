@@ -27,46 +27,52 @@ P1 P2 and P1H P2H --> [dacphase], one per integrator --> P1D P2D (DAC reference 
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of 2026-12-21
-(signoff run of signoff/dsadc.toml), on schematic netlists with estimated wire
-loads, except integrator 1's DAC array, which every bench simulates from its
-extracted layout (capacitance only). A range lists the typical, slow and fast
-corners in that order. Integrator 1 has used its own OTA cell (ota1) since that
-run. The figures marked * come from `signoff sim` runs of those benches on it,
-and the design note on OTA1's offset in mismatch lists them. The other rows
-have not been run again with ota1.
+The figures below come from the clean-clone `.ci/run` of 2026-12-21 that
+started at 08:44 UTC (signoff run of signoff/dsadc.toml, design as it stands),
+on schematic netlists with estimated wire loads, except integrator 1's DAC
+array, which every bench simulates from its extracted layout (capacitance
+only). A range lists the typical, slow and fast corners in that order. That
+run did not end green. Its six testmode runs ran past their 60-minute limit,
+because a second CI run was started beside it on the same eight cores, and
+the planted level-shifter fault was not counted as caught (see below). The
+testmode figures therefore come from `signoff sim` of the testmode bench in
+the same clean clone afterwards, alone on the machine.
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
-| function_typical | at most 1 %FS | 0.208 %FS worst of -0.7, 0.1 and 0.8 FS | mod_dc, typical | met |
-| dc_tracking | at most 1 %FS | 0.208, 0.297 and 0.240 %FS (worst DC point at each corner) | mod_dc | met |
-| power | at most 5 mW | 1.485 mW | mod_dc, typical | met |
-| ota_gain | at least 50 dB | 54.4, 54.9 and 52.8 dB (OTA2 the worst) * | ota_dc | met |
-| ota_stability | at most 10 % | 0.096, 0.096 and 0.094 % * | ota_step | met |
+| function_typical | at most 1 %FS | 0.177 %FS worst of -0.7, 0.1 and 0.8 FS | mod_dc, typical | met |
+| dc_tracking | at most 1 %FS | 0.177, 0.177 and 0.177 %FS (worst DC point at each corner) | mod_dc | met |
+| power | at most 5 mW | 1.588 mW | mod_dc, typical | met |
+| ota_gain | at least 50 dB | 54.4, 54.9 and 52.8 dB | ota_dc | met |
+| ota_stability | at most 10 % | 0.096, 0.096 and 0.094 % | ota_step | met |
 | bias_startup | at most 2 % | 0, 0 and 0 % | bias_start | met |
-| int1_settling | at most 20 ns | 10.0 / 14.7, 11.2 / 14.9 and 8.5 / 13.0 ns at -40 / 125 C * | int1_settle, extracted array | met |
-| comparator_offset | sigma at most 8 mV | 3.87 to 4.58 mV over 30 samples, worst at fast | comp_offset | met |
-| testmode_reading | at most 0.2 % of a unit | 0.053 / 0.081, 0.052 / 0.097 and 0.152 / 0.091 % (sample 1 / 2) | testmode, 2 samples, extracted array | met |
-| int1_startup (the project's own) | at most 20 mV | 3.2, 3.1 and 4.4 mV | int1_start | met |
-| ota1_offset (the project's own) | 3 sigma at most 1.9 mV | sigma 0.50, 0.45 and 0.59 mV (3 sigma 1.49, 1.34 and 1.77 mV) * | ota1_offset, 30 samples | met |
-| effective_thresholds (the project's own) | at most 10 mV | 5.1, 5.0 and 5.5 mV | quantizer | met |
-| late_phase_gap (the project's own) | at least 0 ns | 0.96, 0.87 and 1.12 ns | clkgen | met |
-| select_margin (the project's own) | at least 0 ns | 1.58, 1.73 and 1.59 ns | clkgen | met |
-| charge_skew (the project's own) | within +-0.2 ns | up to 0.22, 0.47 and 0.09 ns | clkgen | not met at typical and slow, pending |
+| int1_settling | at most 20 ns | 9.9 / 14.6, 11.0 / 14.8 and 8.4 / 13.0 ns at -40 / 125 C | int1_settle, extracted array | met |
+| comparator_offset | sigma at most 8 mV | 3.97, 3.87 and 4.58 mV over 30 samples | comp_offset | met |
+| testmode_reading | at most 0.2 % of a unit | TESTMODE_FIGURES | testmode, 2 samples, extracted array | TESTMODE_STATUS |
+| int1_startup (the project's own) | at most 20 mV | 2.1, 1.7 and 4.0 mV | int1_start | met |
+| ota1_offset (the project's own) | 3 sigma at most 1.9 mV | 1.50, 1.36 and 1.78 mV over 30 samples | ota1_offset | met |
+| effective_thresholds (the project's own) | at most 10 mV | 3.8, 3.8 and 5.0 mV | quantizer | met |
+| late_phase_gap (the project's own) | at least 0 ns | 1.26, 1.19 and 1.47 ns | clkgen | met |
+| select_margin (the project's own) | at least 0 ns | 1.54, 1.48 and 1.61 ns | clkgen | met |
+| levelshift_delay (the project's own) | at most 1 ns | 0.60, 0.85 and 0.51 ns | clkgen | met |
+| charge_skew (the project's own) | within +-0.2 ns | +0.08 to +0.17, +0.12 to +0.29 and +0.05 to +0.11 ns | clkgen, extracted array | missed at slow, pending |
 | model_agreement | at most 0.5 %FS | not built | mod_dc | pending |
 | sndr, sfdr | at least 62 dB, 72 dB (stretch) | not built | model | pending |
 | logic rows | | not built | logic_sim, logic_flow | pending |
 
-The planted level-shifter fault (tests/faults/levelshift_narrow_pulldown.patch)
-is caught by late_phase_gap at slow (-0.096 ns). The DC error is larger than
-at the first landing (0.082 % FS worst at typical then). The extracted array,
-the comparators' input filters and the dacphase cells all came in since, and
-no run has split the change between them. The first DC record read 1.34 % FS
-in one of three mismatch samples at 0.8 FS. With ota1, sized for offset, the
-three samples read 0.082, 0.145 and 0.013 % FS (design note on the DC records). The test-mode
-reading and its charge bench run in one ngspice process, with the control
-logic co-simulated in Icarus. signoff/pending gives the reason for every open
-item.
+The mean code of mod_dc comes out the same at all three corners at -0.7
+and 0.1 FS (0.1768 and 0.0379 % FS), although the code sequences differ, so
+at those points the figure shows the window's own resolution rather than
+the circuit. The planted level-shifter fault
+(tests/faults/levelshift_narrow_pulldown.patch) was caught by late_phase_gap
+at slow (-0.206 ns) before the cells were merged, but on the merged design
+the patched copy's slow clkgen run finds no operating point, so late_phase_gap
+gives no value and the fault is listed in signoff/pending (design note on the
+planted fault without an operating point). In three mismatch samples at
+0.8 FS, with OTA1 sized for offset, mod_dc reads 0.082, 0.145 and 0.013 % FS
+(design note on the DC records). The test-mode reading and its charge bench
+run in one ngspice process, with the control logic co-simulated in Icarus.
+signoff/pending gives the reason for every open item.
 
 ## Using it
 
