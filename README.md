@@ -163,9 +163,16 @@ point) and a testmode run 25 minutes beside four other simulations. testmode now
 costs per half-period, because it sets xtrtol=7 (ngspice had lowered trtol to
 1 for the co-simulated logic) and its reading is incremental.
 
-In the clean-clone CI run, with eight simulations sharing eight cores, a
-mod_dc run took 16 to 17 minutes and a testmode run 39 to 41. signoff starts
-the nine mod_dc runs first and the six testmode runs after them, so these two
-benches set most of the wall time. The whole CI run took 67 minutes (3996 s) on eight
-cores. The targets of 6 minutes for mod_dc and 60 minutes for CI are not met
-yet (signoff/pending, mod_dc_cost).
+In the clean-clone CI run of the previous design, with eight simulations
+sharing eight cores, a mod_dc run took 16 to 17 minutes and a testmode run 39
+to 41, and the whole run took 67 minutes (3996 s). signoff starts the nine
+mod_dc runs first and the six testmode runs after them, so these two benches
+set most of the wall time. int1_start now runs with the breakpoint-free clock
+and the 0.25 ns step limit as well and takes 16 to 18 minutes a run. The
+clean-clone run of the design as it stands shared the machine with other
+simulations (up to ten on eight cores, a second CI run among them), so its
+mod_dc runs took 23 to 25 minutes and its wall time (6378 s in the spec
+check alone) is not a measure of the design. The targets of 6 minutes for
+mod_dc and 60 minutes for CI are not met (signoff/pending, mod_dc_cost).
+A looser truncation tolerance saved a third of mod_dc's Newton iterations
+but stopped one run in three (design note on the clock-edge stop).
