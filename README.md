@@ -144,10 +144,10 @@ array is drawn; the other cells are schematics with estimated wire loads.
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
-| dac_unit_spread | at most 0.1 % | 0.014, 0.017 and 0.048 % | dac_units, extracted | met |
+| dac_unit_spread | at most 0.1 % | 0.015, 0.018 and 0.030 % | dac_units, extracted | met |
 
-`signoff run signoff/dac_array.toml`, with its planted layout fault, took 236 s
-on a machine shared with other simulations.
+In the clean-clone run above, `signoff run signoff/dac_array.toml` ended
+SIGNOFF PASS, its planted layout fault caught, in about three minutes.
 
 ## Cost of verification
 
