@@ -315,8 +315,79 @@ simulations). The comparator has not changed since.
      - 3.86
      - -16.45 to -6.05
 
-All four are met. ota_dc and ota_step on OTA1's own cell were run at
-fast_hot_low_3v0 only (design note on OTA1's offset in mismatch, 44.5 dB at
-+0.21 V per side, still missed). ota_dc, ota_step, clkgen, int1_settle,
-quantizer, int1_start and dac_units have not yet run at every crossing on
-the final cells, so the crossings stay open in signoff/pending.
+All four are met.
+
+ota_dc, ota_step, clkgen and dac_units then ran on the design as it stands
+(signoff sim, -j 2, with six testmode runs on the machine). The skew is the
+latest reference-switch gate against P1H or P2H, the shifter delay the
+slower edge of the level shifter, and the plate range the lowest floating
+plate of units 2 and 3 and the highest against VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - ota_dc gain_db
+     - ota_step overshoot_pct
+     - clkgen gap, skew (ns)
+     - Shifter delay (ns)
+     - Plates (V)
+   * - slow_cold_3v0
+     - 54.95
+     - met
+     - 1.19, +0.290, missed
+     - 0.85
+     - 0.150, +0.130
+   * - slow_cold_3v6
+     - 54.95
+     - met
+     - 1.14, +0.280, missed
+     - 0.82
+     - 0.151, +0.142
+   * - fast_hot_low_3v0
+     - 44.51, missed
+     - met
+     - 1.75, +0.168
+     - 0.67
+     - 0.119, +0.051
+   * - fast_hot_low_3v6
+     - 44.51, missed
+     - 0.106
+     - 1.72, +0.160
+     - 0.63
+     - 0.119, +0.052
+   * - slow_bcs_3v0
+     - 53.23
+     - met
+     - 1.19, +0.290, missed
+     - 0.83
+     - 0.147, +0.131
+   * - slow_bcs_3v6
+     - 53.24
+     - met
+     - 1.13, +0.281, missed
+     - 0.80
+     - 0.147, +0.141
+   * - fast_wcs_3v0
+     - 53.03
+     - met
+     - 1.49, +0.123
+     - 0.57
+     - 0.124, -0.107
+   * - fast_wcs_3v6
+     - 53.03
+     - met
+     - 1.47, +0.113
+     - 0.53
+     - 0.121, -0.107
+
+ota_step's worst overshoot over the eight crossings is 0.106 % (limit
+10 %). The select margin is at least 1.45 ns everywhere. ota_gain still
+misses at fast_hot_low, where OTA1 at +0.21 V per side gives 44.5 dB
+(design note on the swing at slow and 125 C). charge_skew misses at both
+slow crossings, as at the slow sign-off corner. dac_units reads a spread
+of 0.018, 0.018, 0.022 and 0.025 % (slow_cold, fast_hot_low, slow_bcs,
+fast_wcs), all met.
+
+int1_settle, quantizer and int1_start have not run at the crossings on the
+final cells, so the crossings stay open in signoff/pending.
