@@ -389,5 +389,10 @@ slow crossings, as at the slow sign-off corner. dac_units reads a spread
 of 0.018, 0.018, 0.022 and 0.025 % (slow_cold, fast_hot_low, slow_bcs,
 fast_wcs), all met.
 
-int1_settle, quantizer and int1_start have not run at the crossings on the
-final cells, so the crossings stay open in signoff/pending.
+int1_settle ran on the final cells as well (signoff sim, -j 2, extracted
+array, each crossing at its own temperature): 10.99 and 10.99 ns at
+slow_cold, 14.87 and 14.99 ns at fast_hot_low, 8.13 and 8.12 ns at slow_bcs,
+and 15.85 and 15.32 ns at fast_wcs (3.0 and 3.6 V), all within 20 ns.
+
+quantizer and int1_start have not run at the crossings on the final cells,
+so the crossings stay open in signoff/pending.
