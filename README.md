@@ -36,7 +36,9 @@ run did not end green. Its six testmode runs ran past their 60-minute limit,
 because a second CI run was started beside it on the same eight cores, and
 the planted level-shifter fault was not counted as caught (see below). The
 testmode figures therefore come from `signoff sim` of the testmode bench in
-the same clean clone afterwards, alone on the machine.
+the same clean clone afterwards (six runs at once, 41 to 43 minutes each,
+with up to two short benches beside them). Every run also read
+forced_code_misses = 0.
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
@@ -48,7 +50,7 @@ the same clean clone afterwards, alone on the machine.
 | bias_startup | at most 2 % | 0, 0 and 0 % | bias_start | met |
 | int1_settling | at most 20 ns | 9.9 / 14.6, 11.0 / 14.8 and 8.4 / 13.0 ns at -40 / 125 C | int1_settle, extracted array | met |
 | comparator_offset | sigma at most 8 mV | 3.97, 3.87 and 4.58 mV over 30 samples | comp_offset | met |
-| testmode_reading | at most 0.2 % of a unit | TESTMODE_FIGURES | testmode, 2 samples, extracted array | TESTMODE_STATUS |
+| testmode_reading | at most 0.2 % of a unit | 0.025 / 0.058, 0.149 / 0.181 and 0.018 / 0.076 % (sample 1 / 2) | testmode, 2 samples, extracted array, signoff sim in the clean clone | met |
 | int1_startup (the project's own) | at most 20 mV | 2.1, 1.7 and 4.0 mV | int1_start | met |
 | ota1_offset (the project's own) | 3 sigma at most 1.9 mV | 1.50, 1.36 and 1.78 mV over 30 samples | ota1_offset | met |
 | effective_thresholds (the project's own) | at most 10 mV | 3.8, 3.8 and 5.0 mV | quantizer | met |
