@@ -394,5 +394,9 @@ array, each crossing at its own temperature): 10.99 and 10.99 ns at
 slow_cold, 14.87 and 14.99 ns at fast_hot_low, 8.13 and 8.12 ns at slow_bcs,
 and 15.85 and 15.32 ns at fast_wcs (3.0 and 3.6 V), all within 20 ns.
 
-quantizer and int1_start have not run at the crossings on the final cells,
-so the crossings stay open in signoff/pending.
+The quantizer bench had finished four crossings when the record was cut
+off (signoff sim, -j 2): the worst effective threshold is 3.78 and 3.85 mV
+at slow_cold and 3.06 and 3.09 mV at fast_hot_low (3.0 and 3.6 V), all
+within 10 mV. slow_bcs and fast_wcs did not finish, and int1_start has not
+run at the crossings on the final cells, so the crossings stay open in
+signoff/pending.
