@@ -27,7 +27,7 @@ Fix
 
 Each late phase now waits for the other early phase instead:
 P1 = NOR(P1E delayed, P2E) and P2 = NOR(P2E delayed, P1E). The early phase
-leads its own late phase by the late delay on both edges, so P1 still
+runs ahead of its own late phase by the late delay on both edges, so P1 still
 cannot rise before P2E has fallen, and P2E falls 2.1 to 2.5 ns before P1E
 rises. The late phases would overlap only if the late delay exceeded the
 gap. The whole modulator cannot rely on rshunt, which signoff does not set.

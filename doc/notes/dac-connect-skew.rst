@@ -352,7 +352,7 @@ slow run, the hv sense at 16u read +0.282 ns, both series devices at 16u
 
 The row stays open after its second attempt. The next step is to sense an
 earlier node than P1H, for example the level shifter's own X node, which
-leads P1H by its two output inverters, so that the DAC chain starts before
+comes ahead of P1H by its two output inverters, so that the DAC chain starts before
 P1H rises.
 
 Early output of the level shifter
@@ -393,7 +393,7 @@ waits for XB to rise, which does not matter for the same reason.
 Sizing
 ~~~~~~
 
-The pMOS of the new inverter sets how far P1HE leads P1H. A weaker pMOS
+The pMOS of the new inverter sets how far P1HE runs ahead of P1H. A weaker pMOS
 delays the DAC gates more at slow than at fast, so we picked the width that
 leaves the most margin at the two corners together (clkgen bench, signoff
 sim, extracted array, earliest to latest gate):

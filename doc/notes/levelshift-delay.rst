@@ -196,7 +196,7 @@ fast as well. The dacphase cells sense P1H with an 8u hv nMOS that conducts
 well below half swing, so P1D follows the lower part of the P1H edge. The new
 edge is much steeper there (10 % to 50 % of VDDH in 0.08 ns at typical, against
 0.35 ns for the first cell, scratch copies of the clkgen deck), which takes
-away the lead that the slow edge gave P1D, and the DAC gates now arrive later
+away the head start that the slow edge gave P1D, and the DAC gates now arrive later
 against P1H's half swing. The shifter's ports and timing are what the dacphase
 cells have to match, so this stays with the charge_skew item.
 
