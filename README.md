@@ -159,7 +159,7 @@ testmode 248, one ngspice thread each, with KLU, reltol 1e-3, a
 breakpoint-free clock and a 0.25 ns step limit, for the reasons in the design
 note on the clock-edge stop. ngspice's rusage counts about 151 accepted and 32
 rejected time points per half-period and 3.7 Newton iterations per point, and
-device evaluation takes 91 % of the time. Alone on the machine a mod_dc run
+device evaluation takes 91 % of the time (runs of the previous design). Alone on the machine a mod_dc run of the previous design
 takes 10.6 minutes (`make convert`, 6.5 s per half-period after the operating
 point) and a testmode run 25 minutes beside four other simulations. testmode now costs about what mod_dc
 costs per half-period, because it sets xtrtol=7 (ngspice had lowered trtol to
