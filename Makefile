@@ -114,3 +114,15 @@ crossings: netlists layout
 	$(call crossing,records/crossings_dac.toml,dac_units,--corner $(DAC_CROSSINGS)) \
 	$(call crossing,records/crossings.toml,int1_start) \
 	echo "crossings: $$(( $$(date +%s) - start )) s"
+
+# The datasheet's curves, drawn by gnuplot from fresh runs. gnuplot comes from Debian's
+# gnuplot-nox when the machine has none.
+.PHONY: plots
+SETTLE_RUN := build/plots/settle/spec/int1_settle/slow_temp_125.0
+
+plots: netlists layout
+	@command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
+	@mkdir -p build/plots
+	signoff sim $(CONFIG) int1_settle --corner slow --at temp=125 --out build/plots/settle > build/plots/settle.log 2>&1
+	read edge band < $(SETTLE_RUN)/settle_edge.txt && \
+	  gnuplot -e "data='$(SETTLE_RUN)/settle.txt'; edge=$$edge; step_mv=$$(echo "puts [expr {$$band * 1e6}]" | tclsh); corner='slow, 125 C'; out='doc/settling.png'" doc/plots/settling.gp

@@ -103,5 +103,10 @@ let settle_ns = (t_last - t_edge) * 1e9
 let step_mv = (x_final - x_start) * 1e3
 echo "step_mv = $&step_mv"
 echo "settle_ns = $&settle_ns"
+
+* settling curve for the datasheet
+let error_mv = (xd - x_final) * 1e3
+wrdata settle.txt error_mv
+echo "$&t_edge $&band" > settle_edge.txt
 .endc
 .end
