@@ -86,6 +86,47 @@ cq25 q25 0 5f
 .ic v(xint2.s2p)={0.25 * vdd} v(xint2.s2n)={0.25 * vdd}
 .ic v(xint1.cmc)=0.36 v(xint2.cmc)=0.36
 
+* Start of the operating point, CLK low
+* Direct Newton does not find the logic state from zero, and with the planted shifter fault gmin
+* and source stepping fail as well, so the operating point starts from these nodesets and needs
+* no stepping. Newton still takes more than the default 100 iterations from them.
+.option itl1=500
+
+* plates of both CMFBs and of sampler2 where the phase 2 switches put them; the transferring pair floats
+.nodeset v(xint1.xcmfb.tap)={0.54 * vdd} v(xint1.xcmfb.tan)={0.54 * vdd} v(xint1.xcmfb.bap)=0.45 v(xint1.xcmfb.ban)=0.45
+.nodeset v(xint1.xcmfb.tbp)={0.54 * vdd} v(xint1.xcmfb.tbn)={0.54 * vdd} v(xint1.xcmfb.bbp)=0.36 v(xint1.xcmfb.bbn)=0.36
+.nodeset v(xint2.xcmfb.tap)=0.6 v(xint2.xcmfb.tan)=0.6 v(xint2.xcmfb.bap)=0.45 v(xint2.xcmfb.ban)=0.45
+.nodeset v(xint2.xcmfb.tbp)=0.6 v(xint2.xcmfb.tbn)=0.6 v(xint2.xcmfb.bbp)=0.36 v(xint2.xcmfb.bbn)=0.36
+.nodeset v(xint1.xsampler.ap)=0.6 v(xint1.xsampler.an)=0.6
+.nodeset v(xint2.xsampler.bp1)={0.25 * vdd} v(xint2.xsampler.bn1)={0.25 * vdd} v(xint2.xsampler.ap1)=0 v(xint2.xsampler.an1)=0
+.nodeset v(xint2.xsampler.bp2)={0.25 * vdd} v(xint2.xsampler.bn2)={0.25 * vdd} v(xint2.xsampler.ap2)={0.54 * vdd} v(xint2.xsampler.an2)={0.54 * vdd}
+
+* logic: phase 2, every select at code 0
+.nodeset v(xclk.clkb)={vdd} v(xclk.clkd)=0 v(ckr)=0 v(cmpck)=0 v(xclk.sm)={vdd}
+.nodeset v(xclk.n1)=0 v(xclk.p1eb)={vdd} v(p1e)=0 v(xclk.n2)={vdd} v(xclk.n2m)={vdd} v(xclk.p2eb)=0 v(p2e)={vdd}
+.nodeset v(xclk.l1b)={vdd} v(xclk.da1)=0 v(xclk.da2)={vdd} v(xclk.d1)=0
+.nodeset v(xclk.l2b)=0 v(xclk.db1)={vdd} v(xclk.db2)=0 v(xclk.d2)={vdd}
+.nodeset v(xclk.m1)=0 v(xclk.p1b)={vdd} v(p1)=0 v(xclk.m2)={vdd} v(xclk.m2m)={vdd} v(xclk.p2b)=0 v(p2)={vdd}
+.nodeset v(xls1.inb)={vdd} v(xls1.x)=0 v(xls1.xb)={vddh} v(xls1.xpull)={vddh} v(xls1.xbpull)={vddh}
+.nodeset v(xls1.y)={vddh} v(xls1.yb)=0 v(p1h)=0 v(p1hb)={vddh}
+.nodeset v(xls2.inb)=0 v(xls2.x)={vddh} v(xls2.xb)=0 v(xls2.xpull)={vddh} v(xls2.xbpull)={vddh}
+.nodeset v(xls2.y)=0 v(xls2.yb)={vddh} v(p2h)={vddh} v(p2hb)=0
+.nodeset v(xlsts.inb)={vdd} v(xlsts.x)=0 v(xlsts.xb)={vddh} v(xlsts.xpull)={vddh} v(xlsts.xbpull)={vddh}
+.nodeset v(xlsts.y)={vddh} v(xlsts.yb)=0 v(tsh)=0 v(tshb)={vddh}
+.nodeset v(xint1.xphase.n1)={vdd} v(xint1.xphase.s1)=0 v(xint1.p1d)=0
+.nodeset v(xint1.xphase.n2)=0 v(xint1.xphase.s2)=0 v(xint1.p2d)={vdd}
+.nodeset v(xint2.xphase.n1)={vdd} v(xint2.xphase.s1)=0 v(xint2.p1d)=0
+.nodeset v(xint2.xphase.n2)=0 v(xint2.xphase.s2)=0 v(xint2.p2d)={vdd}
+.nodeset v(d0)=0 v(d1)=0 v(d2)=0 v(d3)=0 v(d4)=0 v(d5)=0
+.nodeset v(q10)=0 v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0
+.nodeset v(q20)={vdd} v(q21)={vdd} v(q22)={vdd} v(q23)={vdd} v(q24)={vdd} v(q25)={vdd}
+.nodeset v(xquant.xcomp0.q)=0 v(xquant.xcomp0.qb)={vdd} v(xquant.xcomp0.l2_s)=0 v(xquant.xcomp0.m)={vdd}
+.nodeset v(xquant.xcomp1.q)=0 v(xquant.xcomp1.qb)={vdd} v(xquant.xcomp1.l2_s)=0 v(xquant.xcomp1.m)={vdd}
+.nodeset v(xquant.xcomp2.q)=0 v(xquant.xcomp2.qb)={vdd} v(xquant.xcomp2.l2_s)=0 v(xquant.xcomp2.m)={vdd}
+.nodeset v(xquant.xcomp3.q)=0 v(xquant.xcomp3.qb)={vdd} v(xquant.xcomp3.l2_s)=0 v(xquant.xcomp3.m)={vdd}
+.nodeset v(xquant.xcomp4.q)=0 v(xquant.xcomp4.qb)={vdd} v(xquant.xcomp4.l2_s)=0 v(xquant.xcomp4.m)={vdd}
+.nodeset v(xquant.xcomp5.q)=0 v(xquant.xcomp5.qb)={vdd} v(xquant.xcomp5.l2_s)=0 v(xquant.xcomp5.m)={vdd}
+
 .save v(clk) v(cmpck) v(p1) v(p2) v(p1h) v(p2h) v(d2) v(d3)
 .save v(xint1.p1d) v(xint1.p2d) v(xint2.p1d) v(xint2.p2d)
 .save v(xint1.xdac.x0) v(xint1.xdac.xb0) v(xint1.xdac.y0) v(xint1.xdac.yb0)
