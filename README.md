@@ -66,11 +66,11 @@ The mean code of mod_dc comes out the same at all three corners at -0.7
 and 0.1 FS (0.1768 and 0.0379 % FS), although the code sequences differ, so
 at those points the figure shows the window's own resolution rather than
 the circuit. The planted level-shifter fault
-(tests/faults/levelshift_narrow_pulldown.patch) was caught by late_phase_gap
-at slow (-0.206 ns) before the cells were merged, but on the merged design
-the patched copy's slow clkgen run finds no operating point, so late_phase_gap
-gives no value and the fault is listed in signoff/pending (design note on the
-planted fault without an operating point). In three mismatch samples at
+(tests/faults/levelshift_narrow_pulldown.patch) found no operating point in
+that run's slow clkgen bench, so late_phase_gap gave no value. The bench now
+starts its operating point from nodesets, and `signoff sim` of a patched copy
+reads late_phase_gap = -0.206 ns at slow (design note on the planted fault
+without an operating point). In three mismatch samples at
 0.8 FS, with OTA1 sized for offset, mod_dc reads 0.082, 0.145 and 0.013 % FS
 (design note on the DC records). The test-mode reading and its charge bench
 run in one ngspice process, with the control logic co-simulated in Icarus.
