@@ -92,7 +92,8 @@ cq25 q25 0 5f
 * no stepping. Newton still takes more than the default 100 iterations from them.
 .option itl1=500
 
-* plates of both CMFBs and of sampler2 where the phase 2 switches put them; the transferring pair floats
+* Plates of both CMFBs and of sampler2 at the levels their phase 2 switches give them. Sampler2's
+* transferring pair floats and starts at 0 V.
 .nodeset v(xint1.xcmfb.tap)={0.54 * vdd} v(xint1.xcmfb.tan)={0.54 * vdd} v(xint1.xcmfb.bap)=0.45 v(xint1.xcmfb.ban)=0.45
 .nodeset v(xint1.xcmfb.tbp)={0.54 * vdd} v(xint1.xcmfb.tbn)={0.54 * vdd} v(xint1.xcmfb.bbp)=0.36 v(xint1.xcmfb.bbn)=0.36
 .nodeset v(xint2.xcmfb.tap)=0.6 v(xint2.xcmfb.tan)=0.6 v(xint2.xcmfb.bap)=0.45 v(xint2.xcmfb.ban)=0.45
