@@ -394,9 +394,36 @@ array, each crossing at its own temperature): 10.99 and 10.99 ns at
 slow_cold, 14.87 and 14.99 ns at fast_hot_low, 8.13 and 8.12 ns at slow_bcs,
 and 15.85 and 15.32 ns at fast_wcs (3.0 and 3.6 V), all within 20 ns.
 
-The quantizer bench had finished four crossings when the record was cut
-off (signoff sim, -j 2): the worst effective threshold is 3.78 and 3.85 mV
-at slow_cold and 3.06 and 3.09 mV at fast_hot_low (3.0 and 3.6 V), all
-within 10 mV. slow_bcs and fast_wcs did not finish, and int1_start has not
-run at the crossings on the final cells, so the crossings stay open in
-signoff/pending.
+The quantizer bench had finished four crossings when that record was cut
+off (signoff sim, -j 2). The other four ran afterwards with ``signoff sim
+records/crossings.toml quantizer -j 1 --corner
+slow_bcs_3v0,slow_bcs_3v6,fast_wcs_3v0,fast_wcs_3v6 --out
+build/records/crossings/quantizer``, one run at a time next to an
+int1_start run, in 29 minutes (6.5 to 8.3 minutes a run). The figure is the
+worst of the six effective thresholds against its design value (limit
+10 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - 3.0 V (mV)
+     - 3.6 V (mV)
+   * - slow_cold
+     - 3.78
+     - 3.85
+   * - fast_hot_low
+     - 3.06
+     - 3.09
+   * - slow_bcs
+     - 4.76
+     - 4.79
+   * - fast_wcs
+     - 32.05, missed
+     - 32.25, missed
+
+At fast_wcs the 32 mV is not a measured threshold. OUT2's sweep stops short
+of comp4's and comp5's thresholds there, and OUT2's common mode sits 7 to
+17 mV below VMID, so comp4's threshold is only known to lie between 152.5
+and 211.6 mV (design note on the quantizer thresholds at fast transistors
+with worst-case passives). The miss stays open in signoff/pending.
