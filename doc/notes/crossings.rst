@@ -423,7 +423,7 @@ worst of the six effective thresholds against its design value (limit
      - 32.25, missed
 
 At fast_wcs the 32 mV is not a measured threshold. OUT2's sweep stops short
-of comp4's and comp5's thresholds there, and OUT2's common mode sits 7 to
-17 mV below VMID, so comp4's threshold is only known to lie between 152.5
+of comp4's and comp5's thresholds there, and OUT2's common mode sits 12.5 to
+19.5 mV below VMID, so comp4's threshold is only known to lie between 152.5
 and 211.6 mV (design note on the quantizer thresholds at fast transistors
 with worst-case passives). The miss stays open in signoff/pending.

@@ -27,12 +27,9 @@ Two more figures of the same runs differ from slow_bcs:
    * - Figure
      - slow_bcs, 3.0 V
      - fast_wcs, 3.0 V
-   * - OUT2 common mode before the strobes
-     - 598 to 603 mV
-     - 583 to 593 mV
-   * - VMID before the strobes
-     - 599 to 605 mV
-     - 600 to 606 mV
+   * - OUT2 common mode against VMID before each strobe the bench uses
+     - -5.3 to -1.4 mV
+     - -19.5 to -12.5 mV
    * - out2_cm_kick_mv
      - 31.8
      - 56.4
@@ -42,7 +39,7 @@ Cause
 
 Not established. Each transfer moves OUT2 less at this crossing, so the
 sweep's windows stop 8 to 11 mV lower than at slow_bcs, and OUT2's common
-mode sits 7 to 17 mV below VMID. The bench notes that each millivolt of that
+mode sits 12.5 to 19.5 mV below VMID. The bench notes that each millivolt of that
 offset can move the outer thresholds by up to two, so comp4 and comp5 may
 really sit high. fast_wcs also gives the bias cell's lowest current of all
 crossings (design note on the crossings), which slows OTA2 and its CMFB.
