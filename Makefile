@@ -75,6 +75,32 @@ convert: netlists logic
 	@signoff sim $(CONFIG) mod_dc --corner typical --at vin_fs=$(VIN) --out build/convert > build/convert.log 2>&1; \
 	  grep -E '^(mod_dc |row (function_typical|dc_tracking|power),)' build/convert.log || { cat build/convert.log; echo "convert: the conversion did not finish"; exit 1; }
 
+# Self-checking bench of the logic around the model, the logic_sim bench of signoff. It fails
+# when the bench does not compile or stops before it prints its figures.
+.PHONY: logic-bench logic-lockstep logic-flow
+
+logic-bench:
+	@out=$${SIGNOFF_DIR:-build/logic}; mkdir -p $$out; \
+	iverilog -g2012 -o $$out/tb_dsadc_ctrl.vvp tb/tb_dsadc_ctrl.sv model/dsadc_model.sv rtl/dsadc_ctrl.sv || exit 1; \
+	vvp -n $$out/tb_dsadc_ctrl.vvp > $$out/tb_dsadc_ctrl.log; status=$$?; cat $$out/tb_dsadc_ctrl.log; \
+	test $$status -eq 0 && grep -q '^failures = ' $$out/tb_dsadc_ctrl.log && grep -q '^unknown_outputs = ' $$out/tb_dsadc_ctrl.log
+
+# The transistor test-mode bench's tester against the logic it was written for, clock by clock
+LOCKSTEP_BASE := 090a775
+
+logic-lockstep:
+	@mkdir -p build/lockstep
+	git show $(LOCKSTEP_BASE):rtl/dsadc_ctrl.sv | sed 's/^module dsadc_ctrl /module dsadc_ctrl_old /' > build/lockstep/dsadc_ctrl_old.sv
+	sed 's/^module testmode_tester /module testmode_tester_old /; s/^    dsadc_ctrl ctrl /    dsadc_ctrl_old ctrl /' \
+	  benches/testmode_tester.sv > build/lockstep/testmode_tester_old.sv
+	iverilog -g2012 -o build/lockstep/tb_lockstep.vvp tb/tb_lockstep.sv benches/testmode_tester.sv rtl/dsadc_ctrl.sv \
+	  build/lockstep/testmode_tester_old.sv build/lockstep/dsadc_ctrl_old.sv
+	vvp -n build/lockstep/tb_lockstep.vvp
+
+# the logic through the stock OpenROAD flow, the logic_flow bench of signoff
+logic-flow:
+	tclsh scripts/logic_flow.tcl
+
 # test-mode readings of the logic around the model, many draws
 logic-sim:
 	@mkdir -p build/logic
