@@ -8,8 +8,8 @@ module tb_dsadc_ctrl;
     localparam int WINDOW = 96;
     localparam real COUNTS_PER_UNIT = 4656.0;
 
-    // Half of the specification's 0.2 % for the transistor reading is left to the circuit. The
-    // closure sums six readings, so its bound grows with the root of six.
+    // The reading bound is half of testmode_reading's 0.2 %, which leaves the other half to the
+    // circuit. The closure sums six readings, so its bound grows with the root of six.
     localparam real READING_BOUND = 0.001;
     localparam real CLOSURE_BOUND = 0.001 * 2.449;
 
@@ -47,6 +47,8 @@ module tb_dsadc_ctrl;
     int unknown_outputs = 0;
     int seed = 7;
 
+    // Tasks are static, because vvp 13.0 crashed in this bench with automatic tasks that wait
+    // on the clock.
     task miss(input string text);
         failures++;
         $display("miss: %s", text);
@@ -127,7 +129,7 @@ module tb_dsadc_ctrl;
     logic [5:0] previous_value = '0;
 
     task take_half_period(input logic [5:0] code, input logic reset,
-                                    input logic [5:0] enable, input logic [5:0] value);
+                          input logic [5:0] enable, input logic [5:0] value);
         if (reset) begin
             if (!in_reset) begin
                 state_sum.push_back(0);
