@@ -53,8 +53,8 @@ set reports $work/reports/ihp-sg13g2/dsadc_ctrl/base
 file delete -force $work
 file mkdir $work
 
-# The platform's tracks miss the cells' grid, and routing on the cells' own pitch took
-# a third of the time with fewer detours.
+# The platform's tracks miss the cells' pin grid of 0.48 um across and 0.42 um up, so every
+# routing layer below TopMetal1 gets the cells' own pitch.
 set tracks [open $work/make_tracks.tcl w]
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
     puts $tracks "make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42"
@@ -68,14 +68,16 @@ puts $fastroute {set_global_routing_layer_adjustment Metal2-Metal5 0.3}
 puts $fastroute {set_routing_layers -signal Metal2-Metal5}
 close $fastroute
 
-# Liberty's fanout limit of 8 binds the clock tree's leaves too. Decap cells are left out
-# of the fill, because they broke the routing rules where they were placed.
+# Liberty's fanout limit of 8 binds the clock tree's leaves too. A site of padding on each
+# side of every cell leaves Metal2 room to reach the pins. Without it, detailed routing
+# started from 500 to 900 violations and took 10 to 12 minutes on two threads.
 set config [open $work/config.mk w]
 puts $config "export DESIGN_NAME = dsadc_ctrl
 export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $root/rtl/dsadc_ctrl.sv
 export SDC_FILE = $root/flow/dsadc_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
+export ABC_AREA = 1
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.55
 export CORNERS = slow fast
@@ -85,6 +87,8 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $work/make_tracks.tcl
 export FASTROUTE_TCL = $work/fastroute.tcl
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2"
 close $config
 
