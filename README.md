@@ -60,7 +60,7 @@ forced_code_misses = 0.
 | charge_skew (the project's own) | within +-0.2 ns | +0.08 to +0.17, +0.12 to +0.29 and +0.05 to +0.11 ns | clkgen, extracted array | missed at slow, pending |
 | model_agreement | at most 0.5 %FS | not built | mod_dc | pending |
 | sndr, sfdr | at least 62 dB, 72 dB (stretch) | not built | model | pending |
-| logic rows | | not built | logic_sim, logic_flow | pending |
+| logic rows | | see the section on the control logic | logic_sim, logic_flow | met |
 
 The mean code of mod_dc comes out the same at all three corners at -0.7
 and 0.1 FS (0.1768 and 0.0379 % FS), although the code sequences differ, so
@@ -93,6 +93,7 @@ Verilog, tclsh, Magic, Netgen, KLayout and the IHP SG13G2 kit under `PDK_ROOT`
 |---|---|
 | `make layout` | draws integrator 1's DAC array with Magic into build/layout/ |
 | `make logic-sim` | the test-mode logic around the real-number model over 200 random unit errors |
+| `make logic-lockstep` | the transistor test-mode bench's tester on the logic and on the previous logic (commit 090a775), compared clock by clock |
 | `make dc-records` | mod_dc at 0.8 FS in three mismatch samples and at +-0.95 FS at slow (records/dc_records.toml) |
 | `make crossings` | each block's short bench at the crossings of the ranges (records/crossings.toml) |
 
@@ -101,6 +102,81 @@ each of its two chop states resets both integrators through the intreset
 cells, then weights 96 half-periods of the free units' codes with a falling
 window. The design note on the incremental reading gives the sequence and
 its scatter.
+
+## Control logic
+
+dsadc_ctrl (rtl/dsadc_ctrl.sv) runs on CLK with an active-low reset. It
+samples Q1 and Q2 on the rising edge, half a period after the comparators'
+retiming latches change them, and puts out the corrected codes DOUT1 and DOUT2
+one clock later: each code's level (the number of ones, 0 to 6) selects an
+entry of the correction table. The table resets to the ideal levels, (2c - 6)
+x 2048 for level c, and a tester overwrites it over the register bus. A bus
+access takes one clock with BUS_SEL asserted. Writes take effect on the
+rising edge, and reads are combinational.
+
+In test mode the input is shorted to VCMI and one unit is read against a
+reference unit. Each chop state holds both integrators at zero for two clocks
+(TEST_RESET), then weights 96 half-periods of the four free units' codes by
+96 down to 1, so a state takes 52 clocks and a reading of two states 104
+clocks (5.2 us). A reading counts 4656 per unit of charge difference, so a
+unit 0.1 % larger than its reference reads about 5. A sweep reads every unit
+against its neighbour (unit k against k + 1, and unit 5 against unit 0) in
+624 clocks and leaves the six readings in the unit-error registers. In a
+healthy sweep the six sum to nearly zero, and CLOSURE shows that sum.
+
+| Address | Register | Field | Meaning |
+|---|---|---|---|
+| 0 | CTRL | bit 0 TEST_MODE | shorts the input (TEST_SHORT) and enables the commands |
+| | | bit 1 CHOP4 | four chop states (order + - - +) instead of two |
+| | | bits 4:2 UNIT | unit of a single reading |
+| | | bits 7:5 REF | reference unit of a single reading |
+| | | bit 8 HOLD | forces the free units to a balanced code during each reset |
+| 1 | CMD (write) | bit 0 | starts one reading of UNIT against REF |
+| | | bit 1 | starts a sweep of the six units |
+| 2 | STATUS (read) | bit 0 BUSY, bit 1 DONE | DONE clears at a start and is set when the reading or sweep ends |
+| 3 | READING (read) | bits 15:0 | last reading, signed |
+| 4 | ERROR_SEL | bits 2:0 | unit-error register that ERROR shows |
+| 5 | ERROR (read) | bits 15:0 | last reading with that unit as UNIT, signed |
+| 6 | CLOSURE (read) | bits 15:0 | sum of the six unit-error registers, signed, saturated |
+| 8 to 14 | TABLE | bits 15:0 | output value of code level 0 to 6 (address 8 + level), signed |
+
+A production tester sets TEST_MODE and HOLD, starts a sweep, polls DONE and
+reads the six errors and CLOSURE. Without HOLD only the pair of units 2 and 3
+reads well in the model, because for other pairs the free units toggle while
+the integrators are held and release each chop state on a different code
+(design note on readings of off-centre pairs). HOLD resets to 0, so the single
+reading that the transistor test-mode bench starts behaves exactly as before,
+which `make logic-lockstep` checks clock by clock against the previous logic.
+
+The logic bench (`make logic-bench`, signoff's logic_sim) runs dsadc_ctrl
+around the real-number model. It checks the reset, the register bus and
+table read-back, the corrected codes against a written table over the whole
+input range, and 700 readings over seeded unit errors (0.1 % sigma, offsets up
+to 1 % FS). Each reading must equal the bench's own weighted sum of the
+model's codes and lie within 0.1 % of a unit of the known errors. It takes
+under a minute.
+
+The flow script (`make logic-flow`, signoff's logic_flow) takes the logic
+through the kit's stock OpenROAD flow on two threads and times the routed
+block with its extracted parasitics, in one session for each of the kit's
+Liberty corners (slow at 1.08 V and 125 C, fast at 1.32 V and -40 C), with a
+5 % derate. Q1 and Q2 are constrained to change 0.33 to 4 ns after the falling
+edge, from the quantizer and clkgen benches of the clean-clone CI run. The
+worst setup path runs from Q1 into the unit-error registers, and the worst
+hold path from the bus into the table. The violations are those of the
+detailed router, the antenna check and the kit's KLayout deck without its
+density rules, which hold over the whole chip once it is filled. The block
+alone fails 14 of those (global and window densities of every layer from
+Activ to TopMetal2, first flow run). In the run below the flow and its
+KLayout check took 10.0 minutes, against a target of 10.
+
+| Row | Limit | Figure | Run | Status |
+|---|---|---|---|---|
+| logic_bench | 0 failed checks | 0 of 700 readings, the bus, the reset table and 400 clocks of corrected codes (readings miss by 0.013 % of a unit rms, 0.060 % worst) | signoff sim logic_sim | met |
+| logic_reset | 0 unknown outputs | 0 of 7 ports and 16 registers | signoff sim logic_sim | met |
+| logic_setup_slack | at least 0 ns | 12.99 ns at slow, 17.54 ns at fast | signoff sim logic_flow, routed and extracted | met |
+| logic_hold_slack | at least 0 ns | 0.272 ns at slow, 0.081 ns at fast | signoff sim logic_flow, routed and extracted | met |
+| logic_route | 0 violations | 0 (router, antennas, KLayout) | signoff sim logic_flow, routed | met |
 
 ## Sign-off
 
@@ -125,6 +201,7 @@ row names fewer.
 | spice/ | integrator1, integrator2, quantizer and dsadc, hand-written SPICE above the cells |
 | benches/ | ngspice decks, one per bench, and the test-mode bench's logic wrapper |
 | rtl/ | dsadc_ctrl, the control logic (SystemVerilog) |
+| flow/ | the control logic's timing constraints for the OpenROAD flow |
 | model/ | the real-number SystemVerilog model of the modulator |
 | tb/ | the logic's testbench around the model |
 | scripts/ | Tcl measurements that the benches run after ngspice |
