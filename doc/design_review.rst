@@ -83,8 +83,9 @@ First review
      - Q1 and Q2 changing on opposite clock edges break the logic's hold.
      - risks testmode_reading
      - Retiming latches make both codes change after the falling edge.
-     - quantizer timing in the comparator's own runs; logic_flow input
-       delays still to come
+     - quantizer timing in the comparator's own runs; logic_flow, with the
+       codes' input delays from the quantizer and clkgen benches, meets hold
+       at slow and fast (0.081 ns worst, on a bus input)
    * - DR9
      - testmode and mod_dc run past signoff's default 30 minutes; mod_dc
        after 16 half-periods from an unknown charge is off by 1.15 % FS.
