@@ -70,7 +70,8 @@ close $fastroute
 
 # Liberty's fanout limit of 8 binds the clock tree's leaves too. A site of padding on each
 # side of every cell leaves Metal2 room to reach the pins. Without it, detailed routing
-# started from 500 to 900 violations and took 10 to 12 minutes on two threads.
+# started from 500 to 900 violations and took 10 to 12 minutes on two threads, and two sites
+# started from 880 again.
 set config [open $work/config.mk w]
 puts $config "export DESIGN_NAME = dsadc_ctrl
 export PLATFORM = ihp-sg13g2
