@@ -22,6 +22,7 @@ proc main {folder} {
     global rate_hz band_hz samples bin quiet_samples quiet_bin amplitude
     set start [clock seconds]
     set params [model_params::measure $folder]
+    set blocks [clock seconds]
 
     # parameter file of this corner and sample
     set file [open [file join $folder model_params.txt] w]
@@ -69,6 +70,7 @@ proc main {folder} {
     }
     figure ktc_noise_uv [expr {1e6 * 0.6 * [dict get $params ktc_noise_fs]}]
     figure ota_noise_uv [expr {1e6 * 0.6 * [dict get $params ota_noise_fs]}]
+    figure block_seconds [expr {$blocks - $start}]
     figure run_seconds [expr {[clock seconds] - $start}]
 }
 

@@ -485,24 +485,29 @@ cq25 q25 0 5f
 * the summing nodes have no DC path of their own
 .option rshunt=1e12
 .option klu reltol=1e-3
+* CMC starts at the bias cell's VBN from an operating point, near where the CMFB settles,
+* because OUT2's common mode heals by only about 5 % a half-period and each millivolt it
+* sits off VMID moves the outer thresholds by up to two (quantizer bench)
+.param vbn_start=0.45
 .ic v(out2p)={0.6 + @START@} v(out2n)={0.6 - @START@}
-.ic v(s2p)={0.25 * vdd} v(s2n)={0.25 * vdd} v(cmc)=0.45
+.ic v(s2p)={0.25 * vdd} v(s2n)={0.25 * vdd} v(cmc)={vbn_start}
 
-.save v(out2p) v(out2n) v(cmpck) v(vmid)
+.save v(out2p) v(out2n) v(cmpck) v(vmid) v(vbn)
 .save v(xquant.xcomp0.q) v(xquant.xcomp1.q) v(xquant.xcomp2.q)
 .save v(xquant.xcomp3.q) v(xquant.xcomp4.q) v(xquant.xcomp5.q)
 
 .control
-let half = vsup / 2
-let drive = 0
-let lo = -1
-let hi = 1
+op
+let level = v(vbn)
+alterparam vbn_start = $&level
+reset
 }]
 
     # strobe n falls about 0.8 ns after the CLK edge at 12.5 + 25 n ns; its decision is read 6 ns later
     set strobes [expr {1 + 3 * [llength $design_mv]}]
     set stop_ns [expr {18.5 + 25 * ($strobes - 1) + 1}]
     append body "stop when time > 18.5n\ntran 0.25n ${stop_ns}n\n"
+    append body "let half = vsup / 2\nlet drive = 0\n"
     set strobe 1
     for {set comparator 0} {$comparator < 6} {incr comparator} {
         append body "\n* comparator $comparator\n"
@@ -620,8 +625,7 @@ proc model_params::read_strobes {path} {
     return $rows
 }
 
-# Runs every block deck in folder at the corner of $SIGNOFF_HEADER and returns the model's
-# parameters and the figures behind them as one dict.
+# Runs the block decks in folder at the corner and sample of $SIGNOFF_HEADER; returns the model's parameters as a dict.
 proc model_params::measure {folder} {
     variable design_mv
     variable swing_v
@@ -750,8 +754,7 @@ proc model_params::run_model {params folder arguments} {
     return $output
 }
 
-# Signed mean code error in %FS of the model (no noise) at DC input vin in FS, with the
-# window of scripts/mean_code.tcl; params from model_params::measure.
+# Signed mean code error in %FS of the noise-free model at DC input vin (FS), params from measure, window of mean_code.tcl.
 proc model_params::mean_code_error {params vin folder} {
     variable root
     file mkdir $folder

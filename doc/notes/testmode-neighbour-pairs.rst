@@ -1,0 +1,53 @@
+Test-mode readings of neighbour pairs
+=====================================
+
+What we saw
+-----------
+
+The plan reads each unit against its neighbour, six readings whose sum is a
+closure check. When the model bench first filled the table that way, four of
+the six readings missed the model's own unit errors by about 1 % of a unit,
+and with all unit errors at zero the pair of units 4 and 5 still read
+-1.05 %. A scratch testbench around the ideal model and dsadc_ctrl then read
+every pair over 15 draws of 0.1 % unit errors. These are the worst misses,
+in % of a unit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pairs (unit, reference)
+     - Two chop states
+     - Four chop states
+   * - 2-3, 2-4, 2-5, 0-3, 1-3
+     - 0.027 to 0.041
+     - 0.023 to 0.050
+   * - 0-1, 0-2, 1-2, 3-4, 3-5, 4-5, 1-5
+     - 1.07 to 1.12
+     - 0.53 to 1.54
+   * - 0-4, 0-5, 1-4
+     - 2.07 to 2.09
+     - 1.03 to 1.05
+
+Cause
+-----
+
+A reading forces two units and leaves the other four to their comparators.
+When the forced pair takes units from one end of the thermometer, the free
+thresholds are lopsided about zero. The loop then has to settle at a level
+that sits away from where the reset leaves X2, and the incremental window
+carries that start-up into each state's sum. The two chop states do not
+cancel it, because both see the same lopsided set. The pair 2-3 that the
+logic testbench and the testmode bench read belongs to the good set, so
+neither could show it.
+
+Fix and status
+--------------
+
+The model bench reads five pairs that each keep unit 2 or 3 against a unit
+of the other half (2-3, 0-3, 1-3, 2-4 and 2-5). They tie every unit to unit
+2, so the six errors against their mean follow, but without the closure
+check. In the model bench at typical, sample 1, the table's unit errors came
+within 0.084 % of a unit of the model's own, with thermal noise on during
+the readings. The plan's tester sequence still names neighbour pairs, and
+the testmode bench still reads only 2-3, so the choice of pairs for the
+production tester is open.
