@@ -114,3 +114,14 @@ crossings: netlists layout
 	$(call crossing,records/crossings_dac.toml,dac_units,--corner $(DAC_CROSSINGS)) \
 	$(call crossing,records/crossings.toml,int1_start) \
 	echo "crossings: $$(( $$(date +%s) - start )) s"
+
+# Records on the model, outside CI, failures kept: DC transfer error from -0.95 to +0.95 FS
+# before correction, and SNDR after correction from -80 to 0 dBFS, at each corner
+.PHONY: model-records
+model-records: netlists layout
+	@mkdir -p build/records
+	-signoff sim records/model_records.toml model_records --corner typical,slow,fast --samples 0 -j 2 \
+	  --out build/records/model 2>&1 | tee build/records/model.log
+	@for run in build/records/model/spec/model_records/*/; do \
+	  echo "$$run"; cat "$$run/model_records.txt" 2>/dev/null || echo "  no records"; \
+	 done
