@@ -406,10 +406,10 @@ echo "settle_residue = $&residue"
 # OTA2 with its CMFB in integrator 2's feedback drives the ladder and all six comparators at
 # clkgen's strobe. Sampler2 and the DAC are left out; a drive through the transfer's 750 fF
 # on each summing node moves OUT2 instead. The drive is a servo: after each strobe the
-# control script reads the comparator under test and moves OUT2 by 10 mV towards its
+# control script reads the comparator under test and moves OUT2 by 12 mV towards its
 # threshold, or to the middle of the bracket once the decision has flipped, three strobes a
-# comparator. The thresholds then come from OUT2 before each strobe and the decisions, as in
-# the quantizer bench, at about a third of its cost.
+# comparator (19 half-periods against the quantizer bench's 52). The thresholds then come
+# from OUT2 before each strobe and the decisions, as in the quantizer bench.
 proc model_params::threshold_deck {} {
     variable root
     variable design_mv
@@ -504,29 +504,31 @@ reset
 }]
 
     # strobe n falls about 0.8 ns after the CLK edge at 12.5 + 25 n ns; its decision is read 6 ns later
-    set strobes [expr {1 + 3 * [llength $design_mv]}]
+    set tries 4
+    set strobes [expr {1 + $tries * [llength $design_mv]}]
     set stop_ns [expr {18.5 + 25 * ($strobes - 1) + 1}]
     append body "stop when time > 18.5n\ntran 0.25n ${stop_ns}n\n"
     append body "let half = vsup / 2\nlet drive = 0\n"
     set strobe 1
     for {set comparator 0} {$comparator < 6} {incr comparator} {
         append body "\n* comparator $comparator\n"
-        for {set try 0} {$try < 3} {incr try} {
+        for {set try 0} {$try < $tries} {incr try} {
             append body "delete all\n"
             append body "let out = v(out2p)\[length(time) - 1\] - v(out2n)\[length(time) - 1\]\n"
             if {$try == 0} {
                 # move to the design threshold
                 set target [expr {[lindex $design_mv $comparator] / 1000.0}]
                 append body "let lo = -1\nlet hi = 1\nlet next = $target\n"
-            }
-            if {$try > 0} {
+            } else {
                 append body "let q = v(xquant.xcomp$comparator.q)\[length(time) - 1\]\n"
-                append body "if q > half\n  if out < hi\n    let hi = out\n  end\n  let next = out - 0.01\n"
-                append body "else\n  if out > lo\n    let lo = out\n  end\n  let next = out + 0.01\nend\n"
+                append body "if q > half\n  if out < hi\n    let hi = out\n  end\n  let next = out - 0.012\n"
+                append body "else\n  if out > lo\n    let lo = out\n  end\n  let next = out + 0.012\nend\n"
                 append body "if lo > -1\n  if hi < 1\n    let next = (lo + hi) / 2\n  end\nend\n"
             }
-            append body "let drive = drive + (next - out) / 2.5\n"
-            append body "alter vdrive dc = \$&drive\n"
+            if {$try < $tries - 1 || $comparator < 5} {
+                append body "let drive = drive + (next - out) / 2.5\n"
+                append body "alter vdrive dc = \$&drive\n"
+            }
             append body "stop when time > [expr {18.5 + 25 * $strobe}]n\nresume\n"
             incr strobe
         }
@@ -571,9 +573,10 @@ echo "strobe_count = $&n"
 
 # Threshold of each comparator in mV from the strobes (OUT2 in mV and six decisions, the first
 # strobe skipped): the middle of the gap between the highest OUT2 read as 0 and the lowest read
-# as 1. Where the two overlap, the far ends of the overlap; where one side was never seen, the
-# nearest strobe beyond it. Returns the thresholds and the width of each bracket.
-proc model_params::thresholds {rows} {
+# as 1, or, where the two overlap, the middle of the overlap. A gap wider than widest (the
+# servo's reach) means the threshold lies beyond its own strobes, and it then sits on the end
+# nearer its design value. Returns the thresholds and the width of each bracket.
+proc model_params::thresholds {rows design widest} {
     set thresholds {}
     set widths {}
     for {set comparator 0} {$comparator < 6} {incr comparator} {
@@ -593,8 +596,15 @@ proc model_params::thresholds {rows} {
         }
         if {$low eq ""} {set low $high}
         if {$high eq ""} {set high $low}
-        lappend thresholds [expr {($low + $high) / 2.0}]
-        lappend widths [expr {abs($high - $low)}]
+        set width [expr {abs($high - $low)}]
+        set target [lindex $design $comparator]
+        if {$width > $widest} {
+            set threshold [expr {abs($low - $target) < abs($high - $target) ? $low : $high}]
+        } else {
+            set threshold [expr {($low + $high) / 2.0}]
+        }
+        lappend thresholds $threshold
+        lappend widths $width
     }
     return [list $thresholds $widths]
 }
@@ -706,7 +716,7 @@ proc model_params::measure {folder} {
     # effective thresholds
     write_deck $folder threshold "model: effective thresholds of the six comparators" [threshold_deck]
     require [run_deck $folder threshold] threshold {strobe_count}
-    lassign [thresholds [read_strobes [file join $folder threshold.log]]] thresholds widths
+    lassign [thresholds [read_strobes [file join $folder threshold.log]] $design_mv 36.0] thresholds widths
     foreach threshold $thresholds width $widths design $design_mv index {0 1 2 3 4 5} {
         dict set params threshold$index [expr {$threshold / 1000.0 / $full_scale}]
         dict set params comp${index}_threshold_mv $threshold

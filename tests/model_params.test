@@ -40,6 +40,8 @@ test gain-lost {a slope of the wrong sign fails} -body {
 } -returnCodes error -match glob -result "*no gain*"
 
 # rows: OUT2 in mV and the decisions of comparators 0 .. 5; the first strobe is skipped
+set design {-250 -150 -50 50 150 250}
+
 proc strobe {out decisions} {
     return [concat $out $decisions]
 }
@@ -52,25 +54,33 @@ test thresholds-bracket {each threshold is the middle of its own bracket} -body 
         [strobe 47 {1 1 1 0 0 0}] [strobe 55 {1 1 1 1 0 0}] \
         [strobe 148 {1 1 1 1 0 0}] [strobe 156 {1 1 1 1 1 0}] \
         [strobe 244 {1 1 1 1 1 0}] [strobe 252 {1 1 1 1 1 1}]]
-    lassign [model_params::thresholds $rows] thresholds widths
+    lassign [model_params::thresholds $rows $::design 36.0] thresholds widths
     list [rounded $thresholds] [rounded $widths]
 } -result {{-251.000000 -149.000000 -49.000000 51.000000 152.000000 248.000000} {6.000000 6.000000 6.000000 8.000000 8.000000 8.000000}}
 
 test thresholds-order {the strobes' order does not matter} -body {
     set rows [list [strobe 0 {1 1 1 1 1 1}] [strobe -240 {1 0 0 0 0 0}] \
         [strobe -256 {0 0 0 0 0 0}] [strobe -250 {1 0 0 0 0 0}]]
-    set forward [lindex [model_params::thresholds $rows] 0 0]
+    set forward [lindex [model_params::thresholds $rows $::design 36.0] 0 0]
     set rows [list [strobe 0 {1 1 1 1 1 1}] [strobe -250 {1 0 0 0 0 0}] \
         [strobe -256 {0 0 0 0 0 0}] [strobe -240 {1 0 0 0 0 0}]]
-    list [format %.1f $forward] [format %.1f [lindex [model_params::thresholds $rows] 0 0]]
+    list [format %.1f $forward] [format %.1f [lindex [model_params::thresholds $rows $::design 36.0] 0 0]]
 } -result {-253.0 -253.0}
 
 test thresholds-one-side {a threshold beyond every strobe sits on the nearest one} -body {
     set rows [list [strobe 0 {0 0 0 0 0 0}] [strobe -244 {1 0 0 0 0 0}] \
         [strobe -252 {1 0 0 0 0 0}] [strobe -262 {1 0 0 0 0 0}]]
-    lassign [model_params::thresholds $rows] thresholds widths
+    lassign [model_params::thresholds $rows $::design 36.0] thresholds widths
     list [lindex $thresholds 0] [format %.1f [lindex $widths 0]] [lindex $thresholds 5]
 } -result {-262.0 0.0 -244.0}
+
+test thresholds-beyond-reach {a gap wider than the servo's reach ends on the nearer strobe} -body {
+    # comparator 1 reads 1 down to -175 mV in its own window and 0 only in comparator 0's
+    set rows [list [strobe 0 {1 0 0 0 0 0}] [strobe -245 {1 0 0 0 0 0}] [strobe -257 {0 0 0 0 0 0}] \
+        [strobe -150 {1 1 0 0 0 0}] [strobe -162 {1 1 0 0 0 0}] [strobe -175 {1 1 0 0 0 0}]]
+    lassign [model_params::thresholds $rows $::design 36.0] thresholds widths
+    list [lindex $thresholds 1] [format %.1f [lindex $widths 1]] [lindex $thresholds 0]
+} -result {-175 70.0 -251.0}
 
 test strobes-garbled {a strobe line without six decisions fails} -setup {
     set path [makeFile "strobe 0 -250.0 1 0 0 0 0\nstrobe 1 -248.0 1 0 0 0 0 0\n" strobes.log]
