@@ -485,9 +485,10 @@ cq25 q25 0 5f
 * the summing nodes have no DC path of their own
 .option rshunt=1e12
 .option klu reltol=1e-3
-* CMC starts at the bias cell's VBN from an operating point, near where the CMFB settles,
-* because OUT2's common mode heals by only about 5 % a half-period and each millivolt it
-* sits off VMID moves the outer thresholds by up to two (quantizer bench)
+* CMC starts at the bias cell's VBN, near where the CMFB settles, because OUT2's common mode
+* heals by only about 5 % a half-period and each millivolt it sits off VMID moves the outer
+* thresholds by up to two (quantizer bench). VBN comes from a short transient's first point,
+* because a plain operating point of this deck failed at slow in one mismatch sample.
 .param vbn_start=0.45
 .ic v(out2p)={0.6 + @START@} v(out2n)={0.6 - @START@}
 .ic v(s2p)={0.25 * vdd} v(s2n)={0.25 * vdd} v(cmc)={vbn_start}
@@ -497,8 +498,8 @@ cq25 q25 0 5f
 .save v(xquant.xcomp3.q) v(xquant.xcomp4.q) v(xquant.xcomp5.q)
 
 .control
-op
-let level = v(vbn)
+tran 0.05n 0.5n
+let level = v(vbn)[0]
 alterparam vbn_start = $&level
 reset
 }]
