@@ -59,8 +59,19 @@ forced_code_misses = 0.
 | levelshift_delay (the project's own) | at most 1 ns | 0.60, 0.85 and 0.51 ns | clkgen | met |
 | charge_skew (the project's own) | within +-0.2 ns | +0.08 to +0.17, +0.12 to +0.29 and +0.05 to +0.11 ns | clkgen, extracted array | missed at slow, pending |
 | model_agreement | at most 0.5 %FS | not built | mod_dc | pending |
-| sndr, sfdr | at least 62 dB, 72 dB (stretch) | not built | model | pending |
+| sndr | at least 62 dB | 64.19 to 64.42, 63.55 to 64.93 and 62.95 to 63.80 dB over 3 samples | model, signoff sim in the worktree | met |
+| sfdr (stretch) | at least 72 dB | 74.66 to 76.09, 71.36 to 83.16 and 69.03 to 72.31 dB over 3 samples | model, signoff sim in the worktree | missed in 3 of 9 runs, gates nothing |
 | logic rows | | not built | logic_sim, logic_flow | pending |
+
+The sndr and sfdr figures come from `signoff sim signoff/dsadc.toml model
+--corner typical,slow,fast -j 2`, not from the clean-clone run. The model
+bench runs five short block decks at the corner and mismatch sample
+(integrator 1's array extracted), fills the correction table through the
+test mode on the model, and converts a -3 dBFS tone at 330.2 kHz, whose HD3
+falls at 990.6 kHz in the band. The design note on the model bench gives
+the block figures, the split into quantisation noise, thermal noise and
+distortion, and what the model leaves out. Its OTA noise is an estimate from
+.noise, because ngspice has no periodic noise analysis.
 
 The mean code of mod_dc comes out the same at all three corners at -0.7
 and 0.1 FS (0.1768 and 0.0379 % FS), although the code sequences differ, so
@@ -95,6 +106,7 @@ Verilog, tclsh, Magic, Netgen, KLayout and the IHP SG13G2 kit under `PDK_ROOT`
 | `make logic-sim` | the test-mode logic around the real-number model over 200 random unit errors |
 | `make dc-records` | mod_dc at 0.8 FS in three mismatch samples and at +-0.95 FS at slow (records/dc_records.toml) |
 | `make crossings` | each block's short bench at the crossings of the ranges (records/crossings.toml) |
+| `make model-records` | the model bench's block runs at each corner, then the model's DC transfer error from -0.95 to +0.95 FS and its SNDR from -80 to 0 dBFS (records/model_records.toml) |
 
 The test mode reads one unit against another as an incremental converter:
 each of its two chop states resets both integrators through the intreset
@@ -178,3 +190,9 @@ check alone) is not a measure of the design. The targets of 6 minutes for
 mod_dc and 60 minutes for CI are not met (signoff/pending, mod_dc_cost).
 A looser truncation tolerance saved a third of mod_dc's Newton iterations
 but stopped one run in three (design note on the clock-edge stop).
+
+The model bench costs 3.9 minutes of one core a run (nine runs, 34.6
+minutes in all, beside other simulations), against a target of 3. Two thirds
+of it is the threshold run, 25 half-periods of OTA2 with the ladder and all
+six comparators. The planted quantizer fault reruns the model bench at every
+corner and sample, so it costs as much again.
