@@ -1,9 +1,5 @@
 `timescale 1ns / 1ps
-// The model bench's logic: the model with the block figures as plusargs, around dsadc_ctrl.
-// +mode=dc converts +vin (FS) without noise and writes each half-period's raw code;
-// +mode=tone reads the units in test mode, writes the table, and converts a tone with
-// thermal noise (+samples, +bin) and without it (+quiet_samples, +quiet_bin), writing the
-// corrected codes in FS.
+// The model around dsadc_ctrl, with the block figures as plusargs (benches/model.tcl)
 
 module model_tb;
 
@@ -159,6 +155,7 @@ module model_tb;
         if (!$value$plusargs("mode=%s", mode)) mode = "tone";
         #120 rst_n = 1;
 
+        // raw codes of a DC input, noise-free like the transistor runs
         if (mode == "dc") begin
             vin_fs = plusarg("vin", 0.0);
             halves = int'(plusarg("halves", 97.0));
@@ -172,6 +169,7 @@ module model_tb;
                 $fdisplay(file, "%b", q1);
             end
             $fclose(file);
+        // test mode and table, then the tone with and without thermal noise
         end else begin
             model.noise_on = 1;
             calibrate();
