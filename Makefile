@@ -152,3 +152,14 @@ plots: netlists layout
 	signoff sim $(CONFIG) int1_settle --corner slow --at temp=125 --out build/plots/settle > build/plots/settle.log 2>&1
 	read edge band < $(SETTLE_RUN)/settle_edge.txt && \
 	  gnuplot -e "data='$(SETTLE_RUN)/settle.txt'; edge=$$edge; step_mv=$$(echo "puts [expr {$$band * 1e6}]" | tclsh); corner='slow, 125 C'; out='doc/settling.png'" doc/plots/settling.gp
+
+# Records on the model, outside CI, failures kept: DC transfer error from -0.95 to +0.95 FS
+# before correction, and SNDR after correction from -80 to 0 dBFS, at each corner
+.PHONY: model-records
+model-records: netlists layout
+	@mkdir -p build/records
+	-signoff sim records/model_records.toml model_records --corner typical,slow,fast --samples 0 -j 2 \
+	  --out build/records/model 2>&1 | tee build/records/model.log
+	@for run in build/records/model/spec/model_records/*/; do \
+	  echo "$$run"; cat "$$run/model_records.txt" 2>/dev/null || echo "  no records"; \
+	 done
