@@ -141,10 +141,14 @@ crossings: netlists layout
 	$(call crossing,records/crossings.toml,int1_start) \
 	echo "crossings: $$(( $$(date +%s) - start )) s"
 
-# The datasheet's curves, drawn by gnuplot from fresh runs. gnuplot comes from Debian's
-# gnuplot-nox when the machine has none.
+# The datasheet's curves, drawn by gnuplot from fresh runs of int1_settle and the model. The DC
+# plot reads make model-records and the last make test (build/signoff). gnuplot comes from
+# Debian's gnuplot-nox when the machine has none.
 .PHONY: plots
 SETTLE_RUN := build/plots/settle/spec/int1_settle/slow_temp_125.0
+MODEL_RUN := build/plots/model/spec/model/typical
+MODEL_RECORDS ?= build/records/model/spec/model_records
+VALUES ?= build/signoff/dsadc/spec/values.csv
 
 plots: netlists layout
 	@command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
@@ -152,6 +156,12 @@ plots: netlists layout
 	signoff sim $(CONFIG) int1_settle --corner slow --at temp=125 --out build/plots/settle > build/plots/settle.log 2>&1
 	read edge band < $(SETTLE_RUN)/settle_edge.txt && \
 	  gnuplot -e "data='$(SETTLE_RUN)/settle.txt'; edge=$$edge; step_mv=$$(echo "puts [expr {$$band * 1e6}]" | tclsh); corner='slow, 125 C'; out='doc/settling.png'" doc/plots/settling.gp
+	signoff sim $(CONFIG) model --corner typical --samples 0 --out build/plots/model > build/plots/model.log 2>&1
+	tclsh doc/plots/spectrum_data.tcl $(MODEL_RUN) build/plots/spectrum.txt
+	gnuplot -e "data='build/plots/spectrum.txt'; label='typical, no mismatch'; sndr='$$(sed -n 's/^sndr_db = //p' $(MODEL_RUN)/command.log)'; out='doc/spectrum.png'" doc/plots/spectrum.gp
+	tclsh doc/plots/dc_error_data.tcl $(MODEL_RECORDS) $(VALUES) build/plots/dc
+	gnuplot -e "folder='build/plots/dc'; out='doc/dc_error.png'" doc/plots/dc_error.gp
+	$(MAKE) layout-picture
 
 # Records on the model, outside CI, failures kept: DC transfer error from -0.95 to +0.95 FS
 # before correction, and SNDR after correction from -80 to 0 dBFS, at each corner
