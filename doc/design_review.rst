@@ -187,7 +187,10 @@ ran the whole modulator at slow and fast with its internal nodes saved.
      - quantizer bench (OTA2 with its CMFB, sampler and DAC driving the
        ladder and all six comparators at clkgen's strobe), the project's row
        effective_thresholds; mod_dc at slow and fast with OUT2 saved, once
-       (design note on the kickback)
+       (design note on the kickback); the model bench takes the six
+       thresholds from its own servo run of OTA2, ladder and comparators at
+       clkgen's strobe in every corner and sample (design note on the model
+       bench)
    * - R3-2
      - The DAC's reference plates connected about 1 ns before the samplers'
        hv plates at slow, so OTA2's summing node jumped by 0.11 V.
@@ -210,7 +213,9 @@ ran the whole modulator at slow and fast with its internal nodes saved.
      - The model bench places its tone so that HD2 or HD3 falls near the band
        edge and takes each threshold's mean and spread from the quantizer and
        comparator benches of its own sample.
-     - the model's sndr row, still to come
+     - model bench, row sndr: a tone at 330.2 kHz puts HD3 at 990.6 kHz;
+       62.95 to 64.93 dB over three samples at each corner (signoff sim of
+       the model bench, design note on the model bench)
    * - R3-4
      - The floating branches carry OTA1's input offset to the input about
        2.08 times, so with 1.6 mV of offset sigma about one sample in six
@@ -272,3 +277,45 @@ ran the whole modulator at slow and fast with its internal nodes saved.
        0.056 % worst), and the charge bench integrates each state's whole
        window.
      - testmode at typical, slow and fast in two samples; ``make logic-sim``
+
+Findings of the model and logic benches
+---------------------------------------
+
+These came up while the model was fed from block simulations and the logic
+bench was built. Each has its own design note or open item.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A reading of any pair but units 2 and 3 missed the known errors by
+       0.5 to 2 % of a unit on the ideal model, because the free units kept
+       following their comparators while both integrators were held, and
+       each chop state started from another code.
+     - blocks the six-unit sweep and the table
+     - The HOLD bit of CTRL forces the free units to a balanced code during
+       each reset. It resets to 0, so the single reading of the transistor
+       bench is unchanged.
+     - logic_sim, 700 readings within 0.060 % of a unit worst;
+       ``make logic-lockstep`` against the previous logic. No transistor run
+       has read another pair or set HOLD (open item testmode_pairs)
+   * - M2
+     - The model's DC run reads OTA2's gain at +-0.21 V per side as 44 dB at
+       fast, against 55.5 dB at rest. ota_dc holds OTA2 at rest only.
+     - risks sndr, ota_gain
+     - None yet. OTA2's real peak swing in the loop is still to be measured.
+     - open item ota2_swing; the model bench carries the measured gain curve
+       into sndr at every corner
+   * - M3
+     - With mismatch, comparator 0's threshold sits 14 to 26 mV below its
+       design value in all nine model runs.
+     - risks sndr, sfdr
+     - None yet; the cause is not analysed.
+     - open item outer_thresholds; the model bench carries the measured
+       thresholds into sndr

@@ -11,5 +11,5 @@ set yrange [-160:0]
 set grid
 set arrow from 1, graph 0 to 1, graph 1 nohead dt 2 lw 1.5
 set label "band edge" at 1.08, -10
-set label sprintf("SNDR %s dB in the 1 MHz band", sndr) at 0.015, -20
+set label sprintf("SNDR %.1f dB in the 1 MHz band", real(sndr)) at 0.015, -20
 plot data using 1:2 with lines lw 1 notitle

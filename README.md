@@ -108,6 +108,7 @@ Verilog, tclsh, Magic, Netgen, KLayout and the IHP SG13G2 kit under `PDK_ROOT`
 | `make dc-records` | mod_dc at 0.8 FS in three mismatch samples and at +-0.95 FS at slow (records/dc_records.toml) |
 | `make crossings` | each block's short bench at the crossings of the ranges (records/crossings.toml) |
 | `make model-records` | the model bench's block runs at each corner, then the model's DC transfer error from -0.95 to +0.95 FS and its SNDR from -80 to 0 dBFS (records/model_records.toml) |
+| `make plots` | the datasheet's curves (doc/*.png) from fresh runs of int1_settle and the model bench, the model records and the last `make test`; installs Debian's gnuplot-nox when gnuplot is missing |
 
 The test mode reads one unit against another as an incremental converter:
 each of its two chop states resets both integrators through the intreset
@@ -218,7 +219,8 @@ row names fewer.
 | tb/ | the logic's testbench around the model |
 | scripts/ | Tcl measurements that the benches run after ngspice |
 | tests/ | tests of the measurement scripts |
-| doc/ | design review, design notes and the failures met, with cause and fix |
+| doc/ | the datasheet and its curves, the design review, and design notes on the failures met, with cause and fix |
+| doc/plots/ | the gnuplot scripts and data converters behind the datasheet's curves (`make plots`) |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | records/ | configurations of the runs made outside CI |
 | tests/faults/ | the planted faults, each a patch that signoff applies to a copy |
