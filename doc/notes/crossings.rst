@@ -398,8 +398,8 @@ The quantizer bench had finished four crossings when that record was cut
 off (signoff sim, -j 2). The other four ran afterwards with ``signoff sim
 records/crossings.toml quantizer -j 1 --corner
 slow_bcs_3v0,slow_bcs_3v6,fast_wcs_3v0,fast_wcs_3v6 --out
-build/records/crossings/quantizer``, one run at a time next to an
-int1_start run, in 29 minutes (6.5 to 8.3 minutes a run). The figure is the
+build/records/crossings/quantizer``, one run at a time beside one
+other simulation of ours, in 29 minutes (6.5 to 8.3 minutes a run). The figure is the
 worst of the six effective thresholds against its design value (limit
 10 mV).
 
@@ -427,3 +427,47 @@ of comp4's and comp5's thresholds there, and OUT2's common mode sits 12.5 to
 19.5 mV below VMID, so comp4's threshold is only known to lie between 152.5
 and 211.6 mV (design note on the quantizer thresholds at fast transistors
 with worst-case passives). The miss stays open in signoff/pending.
+
+int1_start then ran on the final cells at seven crossings, in two
+``signoff sim records/crossings.toml int1_start -j 1`` runs side by side
+(``--out build/records/crossings/int1_start`` for slow_cold and
+fast_hot_low, ``--out build/records/crossings/int1_start_b`` for
+slow_bcs_3v0 and fast_wcs). They took 68 and 53 minutes, about 17 minutes a
+run. cm_error_mv is the row (at most 20 mV). out_cm_error_mv, the outputs'
+common mode against VCMO at the same time, has no row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - cm_error_mv, 3.0 V
+     - cm_error_mv, 3.6 V
+     - out_cm_error_mv, 3.0 V
+     - out_cm_error_mv, 3.6 V
+   * - slow_cold
+     - 1.67
+     - 1.32
+     - 2.46
+     - 4.72
+   * - fast_hot_low
+     - 2.09
+     - 1.53
+     - 34.71
+     - 37.27
+   * - slow_bcs
+     - 1.34
+     - not run
+     - 6.61
+     - not run
+   * - fast_wcs
+     - 4.08
+     - 3.54
+     - 28.68
+     - 30.60
+
+int1_startup is met at every crossing that ran. slow_bcs_3v6 was left out
+because an eighth run of 17 minutes did not fit in the time this record
+had, and VDDH moves cm_error_mv by less than 0.6 mV in each pair that ran.
+At both 125 C crossings the outputs' common mode still sits 29 to 37 mV
+off VCMO 6 us after the ramp, against 9.4 mV at fast_hot_low_3v0 on the
+earlier cells.
