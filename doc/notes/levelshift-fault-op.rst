@@ -172,6 +172,11 @@ The patched copy (git apply of the fault's patch to a copy of the tree, then
      - 183.3
      - 285.7
 
+The intact design also needs no stepping at the crossings fast_hot_low_3v0
+and slow_bcs_3v0 (signoff sim of records/crossings.toml), where gap_ns reads
+1.75 and 1.19 ns and the latest gate +0.168 and +0.290 ns, as in the
+crossings record made with the old start.
+
 late_phase_gap fails at slow with -0.206 ns, the figure the shifter's own
 branch gave, so the fault is caught by its row again. The slow falling edge
 of P1H and P2H also breaks levelshift_delay at all three corners, which the
