@@ -428,7 +428,7 @@ of comp4's and comp5's thresholds there, and OUT2's common mode sits 12.5 to
 and 211.6 mV (design note on the quantizer thresholds at fast transistors
 with worst-case passives). The miss stays open in signoff/pending.
 
-int1_start then ran on the final cells at seven crossings, in two
+int1_start then ran on the final cells, first at seven crossings in two
 ``signoff sim records/crossings.toml int1_start -j 1`` runs side by side
 (``--out build/records/crossings/int1_start`` for slow_cold and
 fast_hot_low, ``--out build/records/crossings/int1_start_b`` for
@@ -456,18 +456,18 @@ common mode against VCMO at the same time, has no row.
      - 37.27
    * - slow_bcs
      - 1.34
-     - not run
+     - 0.94
      - 6.61
-     - not run
+     - 9.71
    * - fast_wcs
      - 4.08
      - 3.54
      - 28.68
      - 30.60
 
-int1_startup is met at every crossing that ran. slow_bcs_3v6 was left out
-because an eighth run of 17 minutes did not fit in the time this record
-had, and VDDH moves cm_error_mv by less than 0.6 mV in each pair that ran.
+slow_bcs_3v6 ran last, by the same command with ``--corner
+slow_bcs_3v6 --out build/records/crossings/int1_start_c``. int1_startup is
+met at every crossing.
 At both 125 C crossings the outputs' common mode still sits 29 to 37 mV
 off VCMO 6 us after the ramp, against 9.4 mV at fast_hot_low_3v0 on the
 earlier cells.
