@@ -69,11 +69,11 @@ test: unit-tests signoff
 # One DC conversion with the whole modulator at the typical corner. It exits 0 once the
 # conversion has run and printed its error and power, whatever the figures.
 VIN ?= 0.1
-convert: netlists logic
-	@echo "Converting VIN = $(VIN) FS with the whole modulator at the typical corner; this takes 10 to 15 minutes of one core."
+convert: netlists logic layout
+	@echo "Converting VIN = $(VIN) FS with the whole modulator at the typical corner; this takes 15 to 20 minutes of one core, the model's block runs included."
 	@mkdir -p build
 	@signoff sim $(CONFIG) mod_dc --corner typical --at vin_fs=$(VIN) --out build/convert > build/convert.log 2>&1; \
-	  grep -E '^(mod_dc |row (function_typical|dc_tracking|power),)' build/convert.log || { cat build/convert.log; echo "convert: the conversion did not finish"; exit 1; }
+	  grep -E '^(mod_dc |row (function_typical|dc_tracking|power|model_agreement),)' build/convert.log || { cat build/convert.log; echo "convert: the conversion did not finish"; exit 1; }
 
 # Self-checking bench of the logic around the model, the logic_sim bench of signoff. It fails
 # when the bench does not compile or stops before it prints its figures.
