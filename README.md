@@ -58,7 +58,7 @@ forced_code_misses = 0.
 | select_margin (the project's own) | at least 0 ns | 1.54, 1.48 and 1.61 ns | clkgen | met |
 | levelshift_delay (the project's own) | at most 1 ns | 0.60, 0.85 and 0.51 ns | clkgen | met |
 | charge_skew (the project's own) | within +-0.2 ns | +0.08 to +0.17, +0.12 to +0.29 and +0.05 to +0.11 ns | clkgen, extracted array | missed at slow, pending |
-| model_agreement | at most 0.5 %FS | not built | mod_dc | pending |
+| model_agreement | at most 0.5 %FS | 0.158 %FS at typical, 0.8 FS (model 0.79766 FS against the transistors' 0.79924 FS) | mod_dc, signoff sim on the design as it stands | met at that point; every corner and point run in CI |
 | sndr | at least 62 dB | 64.19 to 64.42, 63.55 to 64.93 and 62.95 to 63.80 dB over 3 samples | model, signoff sim in the worktree | met |
 | sfdr (stretch) | at least 72 dB | 74.66 to 76.09, 71.36 to 83.16 and 69.03 to 72.31 dB over 3 samples | model, signoff sim in the worktree | missed in 3 of 9 runs, gates nothing |
 | logic rows | | see the section on the control logic | logic_sim, logic_flow | met |
