@@ -28,64 +28,60 @@ P1 P2 and P1H P2H --> [dacphase], one per integrator --> P1D P2D (DAC reference 
 ## Results
 
 The figures below come from the clean-clone `.ci/run` of 2026-12-21 that
-started at 08:44 UTC (signoff run of signoff/dsadc.toml, design as it stands),
-on schematic netlists with estimated wire loads, except integrator 1's DAC
-array, which every bench simulates from its extracted layout (capacitance
-only). A range lists the typical, slow and fast corners in that order. That
-run did not end green. Its six testmode runs ran past their 60-minute limit,
-because a second CI run was started beside it on the same eight cores, and
-the planted level-shifter fault was not counted as caught (see below). The
-testmode figures therefore come from `signoff sim` of the testmode bench in
-the same clean clone afterwards (six runs at once, 41 to 43 minutes each,
-with up to two short benches beside them). Every run also read
-forced_code_misses = 0.
+started at 15:24 UTC on the design as it stands, alone on the machine's eight
+cores (6313 s of wall time, SIGNOFF PASS for dac_array and SIGNOFF OPEN for dsadc, exit 0). Transistor figures are on schematic netlists with estimated
+wire loads, except integrator 1's DAC array, which every bench simulates from
+its extracted layout (capacitance only). The sndr and sfdr figures come from
+the real-number model fed from block simulations at the same corner and
+mismatch sample. A range lists the typical, slow and fast corners in that
+order. Every testmode run read forced_code_misses = 0.
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
 | function_typical | at most 1 %FS | 0.177 %FS worst of -0.7, 0.1 and 0.8 FS | mod_dc, typical | met |
 | dc_tracking | at most 1 %FS | 0.177, 0.177 and 0.177 %FS (worst DC point at each corner) | mod_dc | met |
 | power | at most 5 mW | 1.588 mW | mod_dc, typical | met |
+| model_agreement | at most 0.5 %FS | 0.158, 0.063 and 0.221 %FS (worst DC point at each corner) | mod_dc, model against transistors | met |
+| testmode_reading | at most 0.2 % of a unit | 0.025 / 0.058, 0.149 / 0.181 and 0.018 / 0.076 % (sample 1 / 2) | testmode, 2 samples | met |
+| sndr | at least 62 dB | 64.19 to 64.42, 63.55 to 64.93 and 62.95 to 63.80 dB over 3 samples | model | met |
+| sfdr (stretch) | at least 72 dB | 74.66 to 76.09, 71.36 to 83.16 and 69.03 to 72.31 dB over 3 samples | model | missed in 3 of 9 runs, gates nothing |
 | ota_gain | at least 50 dB | 54.4, 54.9 and 52.8 dB | ota_dc | met |
 | ota_stability | at most 10 % | 0.096, 0.096 and 0.094 % | ota_step | met |
 | bias_startup | at most 2 % | 0, 0 and 0 % | bias_start | met |
-| int1_settling | at most 20 ns | 9.9 / 14.6, 11.0 / 14.8 and 8.4 / 13.0 ns at -40 / 125 C | int1_settle, extracted array | met |
+| int1_settling | at most 20 ns | 9.9 / 14.6, 11.0 / 14.8 and 8.4 / 13.0 ns at -40 / 125 C | int1_settle | met |
 | comparator_offset | sigma at most 8 mV | 3.97, 3.87 and 4.58 mV over 30 samples | comp_offset | met |
-| testmode_reading | at most 0.2 % of a unit | 0.025 / 0.058, 0.149 / 0.181 and 0.018 / 0.076 % (sample 1 / 2) | testmode, 2 samples, extracted array, signoff sim in the clean clone | met |
+| logic_bench, logic_reset | 0 checks, 0 outputs | 0 and 0 | logic_sim | met |
+| logic_setup_slack, logic_hold_slack | at least 0 ns | 12.99 ns and 0.081 ns, worst of slow and fast | logic_flow, routed and extracted | met |
+| logic_route | 0 violations | 0 | logic_flow | met |
 | int1_startup (the project's own) | at most 20 mV | 2.1, 1.7 and 4.0 mV | int1_start | met |
 | ota1_offset (the project's own) | 3 sigma at most 1.9 mV | 1.50, 1.36 and 1.78 mV over 30 samples | ota1_offset | met |
 | effective_thresholds (the project's own) | at most 10 mV | 3.8, 3.8 and 5.0 mV | quantizer | met |
 | late_phase_gap (the project's own) | at least 0 ns | 1.26, 1.19 and 1.47 ns | clkgen | met |
 | select_margin (the project's own) | at least 0 ns | 1.54, 1.48 and 1.61 ns | clkgen | met |
 | levelshift_delay (the project's own) | at most 1 ns | 0.60, 0.85 and 0.51 ns | clkgen | met |
-| charge_skew (the project's own) | within +-0.2 ns | +0.08 to +0.17, +0.12 to +0.29 and +0.05 to +0.11 ns | clkgen, extracted array | missed at slow, pending |
-| model_agreement | at most 0.5 %FS | 0.158 %FS at typical, 0.8 FS (model 0.79766 FS against the transistors' 0.79924 FS) | mod_dc, signoff sim on the design as it stands | met at that point; every corner and point run in CI |
-| sndr | at least 62 dB | 64.19 to 64.42, 63.55 to 64.93 and 62.95 to 63.80 dB over 3 samples | model, signoff sim in the worktree | met |
-| sfdr (stretch) | at least 72 dB | 74.66 to 76.09, 71.36 to 83.16 and 69.03 to 72.31 dB over 3 samples | model, signoff sim in the worktree | missed in 3 of 9 runs, gates nothing |
-| logic rows | | see the section on the control logic | logic_sim, logic_flow | met |
+| charge_skew (the project's own) | within +-0.2 ns | +0.08 to +0.17, +0.12 to +0.29 and +0.05 to +0.11 ns | clkgen | missed at slow, pending |
 
-The sndr and sfdr figures come from `signoff sim signoff/dsadc.toml model
---corner typical,slow,fast -j 2`, not from the clean-clone run. The model
-bench runs five short block decks at the corner and mismatch sample
-(integrator 1's array extracted), fills the correction table through the
-test mode on the model, and converts a -3 dBFS tone at 330.2 kHz, whose HD3
-falls at 990.6 kHz in the band. The design note on the model bench gives
-the block figures, the split into quantisation noise, thermal noise and
-distortion, and what the model leaves out. Its OTA noise is an estimate from
-.noise, because ngspice has no periodic noise analysis.
+In the same run all four planted faults were caught: the level shifter's narrow pull-down by late_phase_gap (-0.206 ns at slow, after the clkgen bench got its nodeset start), comparator 3 wired with comparator 2's threshold pair by the model's sndr (56.0 to 61.4 dB over the nine runs), Q2's window weight one low by logic_bench, and the short DAC unit of the drawn array by dac_unit_spread (signoff/dac_array.toml).
+
+The model bench runs five short block decks at the corner and mismatch
+sample, fills the correction table through the test mode on the model, and
+converts a -3 dBFS tone at 330.2 kHz, whose HD3 falls at 990.6 kHz in the
+band. mod_dc runs the whole-modulator deck, then the same block decks and the
+model at the same DC input, and model_agreement holds the two mean codes
+together. The design note on the model bench gives the block figures, the
+split into quantisation noise, thermal noise and distortion, and what the
+model leaves out. Its OTA noise is an estimate from .noise, because ngspice
+has no periodic noise analysis.
 
 The mean code of mod_dc comes out the same at all three corners at -0.7
 and 0.1 FS (0.1768 and 0.0379 % FS), although the code sequences differ, so
 at those points the figure shows the window's own resolution rather than
-the circuit. The planted level-shifter fault
-(tests/faults/levelshift_narrow_pulldown.patch) found no operating point in
-that run's slow clkgen bench, so late_phase_gap gave no value. The bench now
-starts its operating point from nodesets, and `signoff sim` of a patched copy
-reads late_phase_gap = -0.206 ns at slow (design note on the planted fault
-without an operating point). In three mismatch samples at
-0.8 FS, with OTA1 sized for offset, mod_dc reads 0.082, 0.145 and 0.013 % FS
-(design note on the DC records). The test-mode reading and its charge bench
-run in one ngspice process, with the control logic co-simulated in Icarus.
-signoff/pending gives the reason for every open item.
+the circuit. In three mismatch samples at 0.8 FS, with OTA1 sized for
+offset, mod_dc reads 0.082, 0.145 and 0.013 % FS (design note on the DC
+records). The test-mode reading and its charge bench run in one ngspice
+process, with the control logic co-simulated in Icarus. signoff/pending
+gives the reason for every open item. The datasheet (doc/datasheet.md)
+collects the figures with the IP's pins, operating conditions and curves.
 
 ## Using it
 
@@ -256,22 +252,30 @@ point) and a testmode run 25 minutes beside four other simulations. testmode now
 costs per half-period, because it sets xtrtol=7 (ngspice had lowered trtol to
 1 for the co-simulated logic) and its reading is incremental.
 
-In the clean-clone CI run of the previous design, with eight simulations
-sharing eight cores, a mod_dc run took 16 to 17 minutes and a testmode run 39
-to 41, and the whole run took 67 minutes (3996 s). signoff starts the nine
-mod_dc runs first and the six testmode runs after them, so these two benches
-set most of the wall time. int1_start now runs with the breakpoint-free clock
-and the 0.25 ns step limit as well and takes 16 to 18 minutes a run. The
-clean-clone run of the design as it stands shared the machine with other
-simulations (up to ten on eight cores, a second CI run among them), so its
-mod_dc runs took 23 to 25 minutes and its wall time (6378 s in the spec
-check alone) is not a measure of the design. The targets of 6 minutes for
-mod_dc and 60 minutes for CI are not met (signoff/pending, mod_dc_cost).
-A looser truncation tolerance saved a third of mod_dc's Newton iterations
-but stopped one run in three (design note on the clock-edge stop).
+The clean-clone CI run of 15:24 UTC, alone on the machine's eight cores,
+took 6313 s (105 minutes): 82 minutes in the dsadc spec check, 20 in its
+three planted faults and about 3 for the array's own configuration and the
+build. signoff starts the nine mod_dc runs first and the six testmode runs
+after them, so these two benches set most of the wall time. Per run, with
+the machine full:
 
-The model bench costs 3.9 minutes of one core a run (nine runs, 34.6
-minutes in all, beside other simulations), against a target of 3. Two thirds
+| Bench | Runs | Minutes a run |
+|---|---|---|
+| mod_dc | 9 | 17.3 to 18.3 for the transistors, then 3.2 to 3.6 for the model's block runs and the model |
+| testmode | 6 | 43 to 45 |
+| int1_start | 3 | 15 to 16 |
+| quantizer | 3 | 7 |
+| model | 9 | 3.2 to 3.6 |
+| logic_flow | 1 | 10 (two threads) |
+| planted faults | 3 | 20 in all, mostly the model bench's nine reruns for the quantizer fault |
+
+The targets of 6 minutes for mod_dc and of 60 and 75 minutes for CI are not
+met (signoff/pending, mod_dc_cost). A looser truncation tolerance saved a
+third of mod_dc's Newton iterations but stopped one run in three (design
+note on the clock-edge stop).
+
+The model bench costs 3.2 to 3.6 minutes of one core a run in CI, against a
+target of 3. Two thirds
 of it is the threshold run, 25 half-periods of OTA2 with the ladder and all
 six comparators. The planted quantizer fault reruns the model bench at every
 corner and sample, so it costs as much again.

@@ -55,10 +55,8 @@ its extracted layout, capacitance only), or the real-number model fed from
 block simulations at the same corner and mismatch sample. Three values list
 the typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives)
 and fast (ff, 1.32 V, 125 C, best-case passives) corners in that order. The
-transistor figures come from the clean-clone CI run of 2026-12-21 at
-08:44 UTC, the test-mode reading from `signoff sim` of the testmode bench in
-the same clone, and the model and logic figures from `signoff sim` of their
-benches on the design as it stands.
+figures come from the clean-clone CI run of 2026-12-21 at 15:24 UTC on the
+design as it stands, except where a row names another run.
 
 | Parameter | Condition | Figure | Limit | Source |
 |---|---|---|---|---|
@@ -106,8 +104,8 @@ shapes it.
 
 The mean-code error against a DC input before correction. The lines are the
 model at each corner without mismatch (make model-records), and the points
-are the whole modulator as transistors at the three DC inputs of the
-clean-clone CI run. The error steps with the input because the mean of 64
+are the whole modulator as transistors at the three DC inputs (clean-clone
+CI runs of 08:44 and 15:24 UTC, which read the same figures). The error steps with the input because the mean of 64
 codes under a triangular window resolves about 0.03 % FS.
 
 ![Integrator 1 settling](settling.png)
