@@ -574,9 +574,9 @@ echo "strobe_count = $&n"
 
 # Threshold of each comparator in mV from the strobes (OUT2 in mV and six decisions, the first
 # strobe skipped): the middle of the gap between the highest OUT2 read as 0 and the lowest read
-# as 1, or, where the two overlap, the middle of the overlap. A gap wider than widest (the
-# servo's reach) means the threshold lies beyond its own strobes, and it then sits on the end
-# nearer its design value. Returns the thresholds and the width of each bracket.
+# as 1, or, where the two overlap, the middle of the overlap. A comparator that read only one
+# value, or whose gap is wider than widest (the servo's reach), was not located, so the run
+# fails rather than put a bound in the model. Returns the thresholds and the width of each bracket.
 proc model_params::thresholds {rows design widest} {
     set thresholds {}
     set widths {}
@@ -595,15 +595,15 @@ proc model_params::thresholds {rows design widest} {
         if {$low eq "" && $high eq ""} {
             error "comparator $comparator: no strobes"
         }
-        if {$low eq ""} {set low $high}
-        if {$high eq ""} {set high $low}
-        set width [expr {abs($high - $low)}]
-        set target [lindex $design $comparator]
-        if {$width > $widest} {
-            set threshold [expr {abs($low - $target) < abs($high - $target) ? $low : $high}]
-        } else {
-            set threshold [expr {($low + $high) / 2.0}]
+        if {$low eq "" || $high eq ""} {
+            set side [expr {$low eq "" ? "1" : "0"}]
+            error "comparator $comparator: read $side at every strobe, so its threshold lies beyond the servo's reach"
         }
+        set width [expr {abs($high - $low)}]
+        if {$width > $widest} {
+            error "comparator $comparator: bracket of [format %.1f $width] mV is wider than the servo's reach of $widest mV"
+        }
+        set threshold [expr {($low + $high) / 2.0}]
         lappend thresholds $threshold
         lappend widths $width
     }

@@ -59,28 +59,29 @@ test thresholds-bracket {each threshold is the middle of its own bracket} -body 
 } -result {{-251.000000 -149.000000 -49.000000 51.000000 152.000000 248.000000} {6.000000 6.000000 6.000000 8.000000 8.000000 8.000000}}
 
 test thresholds-order {the strobes' order does not matter} -body {
+    set others [list [strobe -146 {1 1 0 0 0 0}] [strobe -152 {1 0 0 0 0 0}] \
+        [strobe -52 {1 1 0 0 0 0}] [strobe -46 {1 1 1 0 0 0}] [strobe 47 {1 1 1 0 0 0}] [strobe 55 {1 1 1 1 0 0}] \
+        [strobe 148 {1 1 1 1 0 0}] [strobe 156 {1 1 1 1 1 0}] [strobe 244 {1 1 1 1 1 0}] [strobe 252 {1 1 1 1 1 1}]]
     set rows [list [strobe 0 {1 1 1 1 1 1}] [strobe -240 {1 0 0 0 0 0}] \
-        [strobe -256 {0 0 0 0 0 0}] [strobe -250 {1 0 0 0 0 0}]]
+        [strobe -256 {0 0 0 0 0 0}] [strobe -250 {1 0 0 0 0 0}] {*}$others]
     set forward [lindex [model_params::thresholds $rows $::design 36.0] 0 0]
     set rows [list [strobe 0 {1 1 1 1 1 1}] [strobe -250 {1 0 0 0 0 0}] \
-        [strobe -256 {0 0 0 0 0 0}] [strobe -240 {1 0 0 0 0 0}]]
+        [strobe -256 {0 0 0 0 0 0}] [strobe -240 {1 0 0 0 0 0}] {*}[lreverse $others]]
     list [format %.1f $forward] [format %.1f [lindex [model_params::thresholds $rows $::design 36.0] 0 0]]
 } -result {-253.0 -253.0}
 
-test thresholds-one-side {a threshold beyond every strobe sits on the nearest one} -body {
+test thresholds-one-side {a comparator that reads one value at every strobe fails} -body {
     set rows [list [strobe 0 {0 0 0 0 0 0}] [strobe -244 {1 0 0 0 0 0}] \
         [strobe -252 {1 0 0 0 0 0}] [strobe -262 {1 0 0 0 0 0}]]
-    lassign [model_params::thresholds $rows $::design 36.0] thresholds widths
-    list [lindex $thresholds 0] [format %.1f [lindex $widths 0]] [lindex $thresholds 5]
-} -result {-262.0 0.0 -244.0}
+    model_params::thresholds $rows $::design 36.0
+} -returnCodes error -match glob -result {comparator 0: read 1 at every strobe*}
 
-test thresholds-beyond-reach {a gap wider than the servo's reach ends on the nearer strobe} -body {
+test thresholds-beyond-reach {a gap wider than the servo's reach fails} -body {
     # comparator 1 reads 1 down to -175 mV in its own window and 0 only in comparator 0's
     set rows [list [strobe 0 {1 0 0 0 0 0}] [strobe -245 {1 0 0 0 0 0}] [strobe -257 {0 0 0 0 0 0}] \
         [strobe -150 {1 1 0 0 0 0}] [strobe -162 {1 1 0 0 0 0}] [strobe -175 {1 1 0 0 0 0}]]
-    lassign [model_params::thresholds $rows $::design 36.0] thresholds widths
-    list [lindex $thresholds 1] [format %.1f [lindex $widths 1]] [lindex $thresholds 0]
-} -result {-175 70.0 -251.0}
+    model_params::thresholds $rows $::design 36.0
+} -returnCodes error -match glob -result {comparator 1: bracket of 70.0 mV is wider*}
 
 test strobes-garbled {a strobe line without six decisions fails} -setup {
     set path [makeFile "strobe 0 -250.0 1 0 0 0 0\nstrobe 1 -248.0 1 0 0 0 0 0\n" strobes.log]

@@ -89,6 +89,17 @@ Without mismatch at slow the run read -252.5, -154.2, -48.8, 49.2, 151.3
 and 253.8 mV, against -250.7, -153.8, -52.5, 49.8, 152.7 and 250.2 mV from
 the quantizer bench at the slow-cold crossing.
 
+A comparator that reads the same decision at all four of its strobes, or
+whose bracket is wider than 36 mV, has not been located. The threshold run
+first took the last strobe, or the bracket's end nearer the design value, in
+that case, which puts a bound into the model instead of a threshold. It now
+fails the run. In the clean-clone CI run of 15:24 UTC, comparator 0 at fast,
+sample 1, read 1 at every strobe down to -275.7 mV, and that run's 62.95 dB
+came from the bound. A servo whose step doubled until the decision flipped
+was tried on all nine runs: fast samples 1 and 3 then ended on 45 mV
+brackets, and other brackets widened from 12 to 23 mV, so it was not kept.
+The sndr row is open until the outer comparators get more strobes.
+
 Test mode, table and tone
 -------------------------
 

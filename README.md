@@ -43,7 +43,7 @@ order. Every testmode run read forced_code_misses = 0.
 | power | at most 5 mW | 1.588 mW | mod_dc, typical | met |
 | model_agreement | at most 0.5 %FS | 0.158, 0.063 and 0.221 %FS (worst DC point at each corner) | mod_dc, model against transistors | met |
 | testmode_reading | at most 0.2 % of a unit | 0.025 / 0.058, 0.149 / 0.181 and 0.018 / 0.076 % (sample 1 / 2) | testmode, 2 samples | met |
-| sndr | at least 62 dB | 64.19 to 64.42, 63.55 to 64.93 and 62.95 to 63.80 dB over 3 samples | model | met |
+| sndr | at least 62 dB | 64.19 to 64.42, 63.55 to 64.93 and 62.95 to 63.80 dB over 3 samples | model | fast sample 1 took an unlocated threshold (comparator 0 read 1 at every strobe); the bench now fails that run, pending |
 | sfdr (stretch) | at least 72 dB | 74.66 to 76.09, 71.36 to 83.16 and 69.03 to 72.31 dB over 3 samples | model | missed in 3 of 9 runs, gates nothing |
 | ota_gain | at least 50 dB | 54.4, 54.9 and 52.8 dB | ota_dc | met |
 | ota_stability | at most 10 % | 0.096, 0.096 and 0.094 % | ota_step | met |

@@ -60,7 +60,7 @@ design as it stands, except where a row names another run.
 
 | Parameter | Condition | Figure | Limit | Source |
 |---|---|---|---|---|
-| SNDR after correction | -3 dBFS, 330.2 kHz, 1 MHz band, 3 mismatch samples | 64.19 to 64.42, 63.55 to 64.93, 62.95 to 63.80 dB | at least 62 dB | model |
+| SNDR after correction | -3 dBFS, 330.2 kHz, 1 MHz band, 3 mismatch samples | 64.19 to 64.42, 63.55 to 64.93, 62.95 to 63.80 dB (the 62.95 dB run took comparator 0's threshold as a bound, see below) | at least 62 dB | model |
 | SFDR after correction | as above | 74.66 to 76.09, 71.36 to 83.16, 69.03 to 72.31 dB | at least 72 dB (stretch, missed in 3 of 9 runs) | model |
 | Dynamic range | SNDR = 0 dB extrapolated from -60 dBFS, no mismatch | 69.4, 69.7, 69.3 dB | | model (design note on the model records) |
 | DC error before correction | -0.7, 0.1 and 0.8 FS, worst point | 0.177, 0.177, 0.177 % FS | at most 1 % FS | whole modulator, transistors |
@@ -89,6 +89,10 @@ ones that matter to a user of the IP are:
   devices (44.5 dB), a combination outside the three corners above.
 - The model's DC run reads OTA2's gain at +-0.21 V per side as 44 dB at the
   fast corner.
+- In one of the nine model runs (fast, sample 1) the threshold run did not
+  locate comparator 0's threshold, which lies below -275.7 mV. That run's
+  SNDR (62.95 dB) used the bound, and the SNDR row stays open until the
+  threshold run reaches it.
 
 ## Curves
 
@@ -97,8 +101,8 @@ ones that matter to a user of the IP are:
 The corrected output spectrum of the model at the typical corner without
 mismatch (`make plots`, 65.3 dB SNDR), 65536 points with a Hann window. The tone sits at 330.2 kHz, so its
 second and third harmonics fall inside the band at 660.4 kHz and 990.6 kHz.
-The noise rises at 40 dB per decade above the band, as the second-order loop
-shapes it.
+Above the band the noise rises steeply, because the second-order loop
+shapes the quantisation noise out of the band.
 
 ![DC transfer error](dc_error.png)
 
