@@ -56,11 +56,18 @@ $(LOGIC): rtl/dsadc_ctrl.sv benches/testmode_tester.sv
 unit-tests:
 	tclsh tests/all.tcl
 
-# every configuration, whole; signoff/pending lists what is not met yet
+# Every configuration, whole, all started at once: dac_array's few minutes of checks then run
+# beside dsadc's first simulations instead of before them. Each log is printed when its run
+# ends, in the configurations' order; signoff/pending lists what is not met yet.
 signoff: netlists logic layout
-	@status=0; for config in signoff/*.toml; do \
+	@mkdir -p build/signoff-logs; status=0; runs=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/signoff-logs/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	for run in $$runs; do \
+	  wait $${run%%:*} || status=1; cat build/signoff-logs/$${run#*:}.log; \
 	done; \
 	echo "Open items (signoff/pending):"; sed 's/^/  /' signoff/pending; exit $$status
 

@@ -70,6 +70,23 @@ proc main {folder} {
     }
     figure ktc_noise_uv [expr {1e6 * 0.6 * [dict get $params ktc_noise_fs]}]
     figure ota_noise_uv [expr {1e6 * 0.6 * [dict get $params ota_noise_fs]}]
+    # the six-unit sweep with HOLD: its closure and its worst unit error against the model's
+    lassign [model_params::sweep_figures $log] closure miss
+    figure closure_pct $closure
+    figure unit_reading_miss_pct $miss
+
+    # Largest swing of OTA1's output X1 and of OTA2's output V (OUT2 at the strobe) during the
+    # tone, per side, in full scale of 0.6 V differential, and each OTA's gain there from its
+    # DC sweep
+    foreach ota {1 2} name {x1 v} {
+        set peak [model_params::peak_fs $log $name]
+        set coefficients {}
+        foreach index {0 1 2 3} {
+            lappend coefficients [dict get $params ota${ota}_error$index]
+        }
+        figure out${ota}_peak_mv [expr {1e3 * $peak * 0.6 / 2.0}]
+        figure ota${ota}_gain_peak_db [model_params::swing_gain_db $coefficients $peak]
+    }
     figure block_seconds [expr {$blocks - $start}]
     figure run_seconds [expr {[clock seconds] - $start}]
 }

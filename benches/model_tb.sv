@@ -24,6 +24,9 @@ module model_tb;
     localparam logic [3:0] ADDR_CMD     = 4'h1;
     localparam logic [3:0] ADDR_STATUS  = 4'h2;
     localparam logic [3:0] ADDR_READING = 4'h3;
+    localparam logic [3:0] ADDR_ERROR_SEL = 4'h4;
+    localparam logic [3:0] ADDR_ERROR   = 4'h5;
+    localparam logic [3:0] ADDR_CLOSURE = 4'h6;
     localparam logic [3:0] ADDR_TABLE   = 4'h8;
 
     // incremental reading: 96 * 97 / 2 weights per unit of charge difference
@@ -69,36 +72,35 @@ module model_tb;
         model.noise_seed = int'(plusarg("seed", 1.0));
     endtask
 
-    // Five readings tie every unit to unit 2 or 3. A neighbour pair that takes unit 0, 1,
-    // 4 or 5 out of the loop leaves the free thresholds lopsided, and the ideal loop then
-    // misreads it by 0.5 to 2 % of a unit (design note on the model bench).
-    localparam int PAIRS = 5;
-    localparam logic [14:0] UNIT = {3'd2, 3'd2, 3'd1, 3'd0, 3'd2};
-    localparam logic [14:0] REF  = {3'd5, 3'd4, 3'd3, 3'd3, 3'd3};
-
-    real reading [PAIRS];
+    // The six-unit sweep with HOLD set: unit k against unit k+1, unit 5 against unit 0, each
+    // reading into its unit-error register. The six readings close around the ring, so their
+    // sum, the closure register, is the readings' own error; a sixth of it is taken from each
+    // before they are chained into unit errors (the least-squares fit of the ring).
+    real reading [6];
     real error [6];
+    real closure;
     int  level [7];
 
     task automatic calibrate();
         logic [15:0] status, value;
         real mean, sum;
-        for (int p = 0; p < PAIRS; p++) begin
-            write_register(ADDR_CTRL, 16'({REF[3 * p +: 3], UNIT[3 * p +: 3], 1'b0, 1'b1}));
-            write_register(ADDR_CMD, 16'd1);
-            do read_register(ADDR_STATUS, status); while (!status[1]);
-            read_register(ADDR_READING, value);
-            reading[p] = $itor($signed(value)) / READING_SCALE;
+        write_register(ADDR_CTRL, 16'h0101);
+        write_register(ADDR_CMD, 16'd2);
+        do read_register(ADDR_STATUS, status); while (!status[1]);
+        for (int k = 0; k < 6; k++) begin
+            write_register(ADDR_ERROR_SEL, 16'(k));
+            read_register(ADDR_ERROR, value);
+            reading[k] = $itor($signed(value)) / READING_SCALE;
         end
+        read_register(ADDR_CLOSURE, value);
+        closure = $itor($signed(value)) / READING_SCALE;
         write_register(ADDR_CTRL, 16'd0);
+        $display("closure_pct = %.6f", 100.0 * closure);
 
-        // each reading is unit minus reference, starting from unit 2
-        error[2] = 0.0;
-        error[3] = -reading[0];
-        error[0] = error[3] + reading[1];
-        error[1] = error[3] + reading[2];
-        error[4] = -reading[3];
-        error[5] = -reading[4];
+        // each reading is unit k minus unit k+1
+        error[0] = 0.0;
+        for (int k = 0; k < 5; k++)
+            error[k + 1] = error[k] - (reading[k] - closure / 6.0);
         mean = 0.0;
         foreach (error[k]) mean += error[k] / 6.0;
         foreach (error[k]) error[k] -= mean;
@@ -175,7 +177,11 @@ module model_tb;
             calibrate();
             amplitude = plusarg("amplitude", 0.7079);
             tone_on = 1;
+            model.x1_peak = 0.0;
+            model.v_peak = 0.0;
             convert("noisy.txt", 1024, int'(plusarg("samples", 65536.0)), int'(plusarg("bin", 541.0)));
+            $display("x1_peak_fs = %.6f", model.x1_peak);
+            $display("v_peak_fs = %.6f", model.v_peak);
             model.noise_on = 0;
             convert("quiet.txt", 1024, int'(plusarg("quiet_samples", 16384.0)), int'(plusarg("quiet_bin", 135.0)));
         end

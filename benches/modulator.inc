@@ -25,8 +25,11 @@ rclk clk_src clk 50
 .option rshunt=1e12
 
 * KLU and reltol 1e-3 cut the cost per half-period by three; with the earlier
-* pulse clock the mean code at 0.1 FS agreed with a reltol 1e-4 run to 1e-6 FS
-.option klu reltol=1e-3
+* pulse clock the mean code at 0.1 FS agreed with a reltol 1e-4 run to 1e-6 FS.
+* The trapezoidal rule in place of the configuration's gear took a third fewer
+* Newton iterations in the model's threshold run of the same clock, comparators and
+* OTA2, with the same thresholds to 0.2 mV (design note on the clock-edge stop).
+.option klu reltol=1e-3 method=trap
 
 * no differential charge at the start
 .ic v(xdut.x1p)={0.54 * vdd} v(xdut.x1n)={0.54 * vdd} v(xdut.out2p)=0.6 v(xdut.out2n)=0.6

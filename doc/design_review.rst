@@ -214,8 +214,8 @@ ran the whole modulator at slow and fast with its internal nodes saved.
        edge and takes each threshold's mean and spread from the quantizer and
        comparator benches of its own sample.
      - model bench, row sndr: a tone at 330.2 kHz puts HD3 at 990.6 kHz;
-       62.95 to 64.93 dB over three samples at each corner (signoff sim of
-       the model bench, design note on the model bench)
+       62.32 to 64.58 dB over three samples at each corner (signoff sim of
+       the model bench at 19:48 UTC, design note on the model bench)
    * - R3-4
      - The floating branches carry OTA1's input offset to the input about
        2.08 times, so with 1.6 mV of offset sigma about one sample in six
@@ -303,18 +303,25 @@ bench was built. Each has its own design note or open item.
        each reset. It resets to 0, so the single reading of the transistor
        bench is unchanged.
      - logic_sim, 700 readings within 0.060 % of a unit worst;
-       ``make logic-lockstep`` against the previous logic. No transistor run
+       ``make logic-lockstep`` against the previous logic. The model bench
+       now fills its table from the six-unit sweep with HOLD set and prints
+       the closure and the worst unit miss in every run. No transistor run
        has read another pair or set HOLD (open item testmode_pairs)
    * - M2
      - The model's DC run reads OTA2's gain at +-0.21 V per side as 44 dB at
        fast, against 55.5 dB at rest. ota_dc holds OTA2 at rest only.
      - risks sndr, ota_gain
-     - None yet. OTA2's real peak swing in the loop is still to be measured.
+     - None yet. The model puts OTA2's output at 186 to 187 mV per side at
+       its peak during the -3 dBFS tone, where OTA2 gives 45.4 dB at fast
+       (scratch model runs with the 19:48 UTC block figures); OTA2's 1 um
+       sinks are the first suspect.
      - open item ota2_swing; the model bench carries the measured gain curve
-       into sndr at every corner
+       into sndr at every corner and prints out2_peak_mv and
+       ota2_gain_peak_db
    * - M3
-     - With mismatch, comparator 0's threshold sits 14 to 26 mV below its
-       design value in all nine model runs.
+     - With mismatch, comparator 0's threshold sits 14 to 27 mV below its
+       design value in all nine model runs, and the other thresholds widen
+       outwards about in proportion to their design values.
      - risks sndr, sfdr
      - None yet; the cause is not analysed.
      - open item outer_thresholds; the model bench carries the measured

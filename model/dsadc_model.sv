@@ -42,6 +42,10 @@ module dsadc_model #(
     bit  noise_on;
     int  noise_seed;
 
+    // largest |X1| and |V| (OUT2 at the strobe, with the b3 branch's step) since the bench
+    // last cleared them, in full-scale units
+    real x1_peak, v_peak;
+
     initial begin
         foreach (unit_error[k]) unit_error[k] = 0.0;
         foreach (threshold[k]) threshold[k] = LAMBDA * (2 * k - 5) / 6.0;
@@ -53,6 +57,8 @@ module dsadc_model #(
         noise_fs = 0.0;
         noise_on = 0;
         noise_seed = 1;
+        x1_peak = 0.0;
+        v_peak = 0.0;
     end
 
     real x1, x2, x1_sampled, u_last, dac1_last, dac2_last;
@@ -141,6 +147,8 @@ module dsadc_model #(
 
         v  = x2 - LAMBDA * B3 * dac2;
         y  = quantize(v);
+        if ((x1 < 0.0 ? -x1 : x1) > x1_peak) x1_peak = (x1 < 0.0 ? -x1 : x1);
+        if ((v < 0.0 ? -v : v) > v_peak) v_peak = (v < 0.0 ? -v : v);
         u_last    = u;
         dac1_last = dac1;
         dac2_last = dac2;

@@ -10,6 +10,9 @@ namespace eval model_params {
     # design thresholds of OUT2 in mV, comparator 0 first
     variable design_mv {-250 -150 -50 50 150 250}
 
+    # strobes of the threshold run's servo for one comparator, at most (reach 7 x 12 mV)
+    variable max_tries 8
+
     # X1 at the model's largest swing, 0.21 V per side
     variable swing_v 0.42
 
@@ -270,6 +273,11 @@ eop op 0 vol='0.3 - 1e5 * (v(s1p) - 0.3)'
 eon on 0 vol='0.3 - 1e5 * (v(s1n) - 0.3)'
 cfp op s1p 1p
 cfn on s1n 1p
+* 100 Mohm across each integrator sets its operating point near 0.3 V: without it the
+* switches' leakage at 125 C put OP at -680 V, and reltol on that value rounded the steps to
+* 0.1 fC. The 100 us time constant droops a step by 0.02 % over the 19 ns to its reading.
+rfp op s1p 100meg
+rfn on s1n 100meg
 vx1p x1p 0 0.6
 vx1n x1n 0 0.6
 
@@ -406,10 +414,12 @@ echo "settle_residue = $&residue"
 # OTA2 with its CMFB in integrator 2's feedback drives the ladder and all six comparators at
 # clkgen's strobe. Sampler2 and the DAC are left out; a drive through the transfer's 750 fF
 # on each summing node moves OUT2 instead. The drive is a servo: after each strobe the
-# control script reads the comparator under test and moves OUT2 by 12 mV towards its
-# threshold, or to the middle of the bracket once the decision has flipped, three strobes a
-# comparator (19 half-periods against the quantizer bench's 52). The thresholds then come
-# from OUT2 before each strobe and the decisions, as in the quantizer bench.
+# control script reads the comparator under test and OUT2 just before the strobe, and moves
+# OUT2 by 12 mV towards the threshold, or to the middle of the bracket once the decision has
+# flipped, until the bracket is narrower than 8 mV, 8 % of the 100 mV step (about three
+# strobes a comparator, 20 to 25 half-periods against the quantizer bench's 52). The
+# thresholds then come from OUT2 before each strobe and the decisions, as in the quantizer
+# bench.
 proc model_params::threshold_deck {} {
     variable root
     variable design_mv
@@ -484,7 +494,8 @@ cq25 q25 0 5f
 
 * the summing nodes have no DC path of their own
 .option rshunt=1e12
-.option klu reltol=1e-3
+* trapezoidal rule as in the whole-modulator benches: a third fewer Newton iterations than gear
+.option klu reltol=1e-3 method=trap
 * CMC starts at the bias cell's VBN, near where the CMFB settles, because OUT2's common mode
 * heals by only about 5 % a half-period and each millivolt it sits off VMID moves the outer
 * thresholds by up to two (quantizer bench). VBN comes from a short transient's first point,
@@ -504,45 +515,79 @@ alterparam vbn_start = $&level
 reset
 }]
 
-    # strobe n falls about 0.8 ns after the CLK edge at 12.5 + 25 n ns; its decision is read 6 ns later
-    set tries 4
-    set strobes [expr {1 + $tries * [llength $design_mv]}]
-    set stop_ns [expr {18.5 + 25 * ($strobes - 1) + 1}]
+    # Strobe n falls about 0.8 ns after the CLK edge at 12.5 + 25 n ns; its decision is read
+    # 6 ns later. Each comparator takes strobes until its bracket is narrower than 8 mV, at most
+    # max_tries; the transient's stop time only bounds the whole servo, which ends earlier.
+    variable max_tries
+    set strobes_max [expr {1 + $max_tries * [llength $design_mv]}]
+    set stop_ns [expr {18.5 + 25 * $strobes_max}]
     append body "stop when time > 18.5n\ntran 0.25n ${stop_ns}n\n"
-    append body "let half = vsup / 2\nlet drive = 0\n"
-    set strobe 1
+    append body "let half = vsup / 2\nlet vstart = 0.1 * vsup\nlet drive = 0\nlet strobe = 1\n"
     for {set comparator 0} {$comparator < 6} {incr comparator} {
-        append body "\n* comparator $comparator\n"
-        for {set try 0} {$try < $tries} {incr try} {
-            append body "delete all\n"
-            append body "let out = v(out2p)\[length(time) - 1\] - v(out2n)\[length(time) - 1\]\n"
-            if {$try == 0} {
-                # move to the design threshold
-                set target [expr {[lindex $design_mv $comparator] / 1000.0}]
-                append body "let lo = -1\nlet hi = 1\nlet next = $target\n"
-            } else {
-                append body "let q = v(xquant.xcomp$comparator.q)\[length(time) - 1\]\n"
-                append body "if q > half\n  if out < hi\n    let hi = out\n  end\n  let next = out - 0.012\n"
-                append body "else\n  if out > lo\n    let lo = out\n  end\n  let next = out + 0.012\nend\n"
-                append body "if lo > -1\n  if hi < 1\n    let next = (lo + hi) / 2\n  end\nend\n"
-            }
-            if {$try < $tries - 1 || $comparator < 5} {
-                append body "let drive = drive + (next - out) / 2.5\n"
-                append body "alter vdrive dc = \$&drive\n"
-            }
-            append body "stop when time > [expr {18.5 + 25 * $strobe}]n\nresume\n"
-            incr strobe
-        }
+        set target [expr {[lindex $design_mv $comparator] / 1000.0}]
+        append body [string map [list @K@ $comparator @TARGET@ $target @MAX@ $max_tries] {
+* comparator @K@: from its design threshold in 12 mV steps until its decision flips, then halving
+let lo = -1
+let hi = 1
+let tries = 0
+let going = 1
+while going > 0
+  delete all
+  meas tran ts when v(cmpck)=$&vstart rise=$&strobe
+  let tbefore = ts - 0.1n
+  meas tran vpb find v(out2p) at=$&tbefore
+  meas tran vnb find v(out2n) at=$&tbefore
+  let out = vpb - vnb
+  let next = @TARGET@
+  if tries > 0
+    let q = v(xquant.xcomp@K@.q)[length(time) - 1]
+    if q > half
+      if out < hi
+        let hi = out
+      end
+      let next = out - 0.012
+    else
+      if out > lo
+        let lo = out
+      end
+      let next = out + 0.012
+    end
+    if lo > -1
+      if hi < 1
+        let next = (lo + hi) / 2
+        if hi - lo < 0.008
+          let going = 0
+        end
+      end
+    end
+  end
+  if tries >= @MAX@
+    let going = 0
+  end
+  if going > 0
+    let drive = drive + (next - out) / 2.5
+    alter vdrive dc = $&drive
+    let tstop = 18.5e-9 + 25e-9 * strobe
+    stop when time > $&tstop
+    resume
+    let strobe = strobe + 1
+    let tries = tries + 1
+  end
+end
+}]
     }
 
-    append body {delete all
+    append body {
+* on to 1 ns past the last stop, so that the last decision can be read 5 ns after its strobe
+delete all
+let tstop = 19.5e-9 + 25e-9 * (strobe - 1)
+stop when time > $&tstop
 resume
+delete all
 
 * OUT2 just before each strobe, and each comparator's decision 5 ns after it
-let vstart = 0.1 * vsup
-let n = }
-    append body "$strobes\n"
-    append body {let i = 0
+let n = strobe
+let i = 0
 while i < n
   let k = i + 1
   meas tran ts when v(cmpck)=$&vstart rise=$&k
@@ -575,9 +620,10 @@ echo "strobe_count = $&n"
 # Threshold of each comparator in mV from the strobes (OUT2 in mV and six decisions, the first
 # strobe skipped): the middle of the gap between the highest OUT2 read as 0 and the lowest read
 # as 1, or, where the two overlap, the middle of the overlap. A comparator that read only one
-# value, or whose gap is wider than widest (the servo's reach), was not located, so the run
-# fails rather than put a bound in the model. Returns the thresholds and the width of each bracket.
+# value, or whose gap is wider than widest (a servo step and its landing error), was not
+# located, so the run fails rather than put a bound in the model. Returns the thresholds and the width of each bracket.
 proc model_params::thresholds {rows design widest} {
+    variable max_tries
     set thresholds {}
     set widths {}
     for {set comparator 0} {$comparator < 6} {incr comparator} {
@@ -597,11 +643,11 @@ proc model_params::thresholds {rows design widest} {
         }
         if {$low eq "" || $high eq ""} {
             set side [expr {$low eq "" ? "1" : "0"}]
-            error "comparator $comparator: read $side at every strobe, so its threshold lies beyond the servo's reach"
+            error "comparator $comparator: read $side at every strobe, so its threshold lies beyond the servo's reach of [expr {12 * ($max_tries - 1)}] mV"
         }
         set width [expr {abs($high - $low)}]
         if {$width > $widest} {
-            error "comparator $comparator: bracket of [format %.1f $width] mV is wider than the servo's reach of $widest mV"
+            error "comparator $comparator: bracket of [format %.1f $width] mV is wider than $widest mV, a servo step and its landing error"
         }
         set threshold [expr {($low + $high) / 2.0}]
         lappend thresholds $threshold
@@ -717,13 +763,43 @@ proc model_params::measure {folder} {
     # effective thresholds
     write_deck $folder threshold "model: effective thresholds of the six comparators" [threshold_deck]
     require [run_deck $folder threshold] threshold {strobe_count}
-    lassign [thresholds [read_strobes [file join $folder threshold.log]] $design_mv 36.0] thresholds widths
+    lassign [thresholds [read_strobes [file join $folder threshold.log]] $design_mv 15.0] thresholds widths
     foreach threshold $thresholds width $widths design $design_mv index {0 1 2 3 4 5} {
         dict set params threshold$index [expr {$threshold / 1000.0 / $full_scale}]
         dict set params comp${index}_threshold_mv $threshold
         dict set params comp${index}_bracket_mv $width
     }
     return $params
+}
+
+# The sweep's figures in a model run's log: the closure in % of a unit, and the worst
+# difference between a unit error as read and as the model holds it, in % of a unit
+proc model_params::sweep_figures {log} {
+    if {![regexp -line {^closure_pct = (\S+)$} $log -> closure] || ![string is double -strict $closure]} {
+        error "model run printed no closure_pct"
+    }
+    set lines [regexp -all -line -inline {^unit \d error: .*$} $log]
+    if {[llength $lines] != 6} {
+        error "model run printed [llength $lines] unit errors, not six"
+    }
+    set miss {}
+    foreach line $lines {
+        if {![regexp {^unit \d error: read (\S+), model (\S+)$} $line -> read model]
+                || ![string is double -strict $read] || ![string is double -strict $model]} {
+            error "model run: not a unit error: $line"
+        }
+        set value [expr {100.0 * abs($read - $model)}]
+        if {$miss eq "" || $value > $miss} {set miss $value}
+    }
+    return [list $closure $miss]
+}
+
+# The peak of X1 (name x1) or of V (name v) in a model run's log, in full scale
+proc model_params::peak_fs {log name} {
+    if {![regexp -line "^${name}_peak_fs = (\\S+)\$" $log -> peak] || ![string is double -strict $peak] || $peak < 0} {
+        error "model run printed no ${name}_peak_fs"
+    }
+    return $peak
 }
 
 # Plusargs of the model bench for the parameters in params

@@ -54,7 +54,7 @@ test thresholds-bracket {each threshold is the middle of its own bracket} -body 
         [strobe 47 {1 1 1 0 0 0}] [strobe 55 {1 1 1 1 0 0}] \
         [strobe 148 {1 1 1 1 0 0}] [strobe 156 {1 1 1 1 1 0}] \
         [strobe 244 {1 1 1 1 1 0}] [strobe 252 {1 1 1 1 1 1}]]
-    lassign [model_params::thresholds $rows $::design 36.0] thresholds widths
+    lassign [model_params::thresholds $rows $::design 15.0] thresholds widths
     list [rounded $thresholds] [rounded $widths]
 } -result {{-251.000000 -149.000000 -49.000000 51.000000 152.000000 248.000000} {6.000000 6.000000 6.000000 8.000000 8.000000 8.000000}}
 
@@ -64,23 +64,23 @@ test thresholds-order {the strobes' order does not matter} -body {
         [strobe 148 {1 1 1 1 0 0}] [strobe 156 {1 1 1 1 1 0}] [strobe 244 {1 1 1 1 1 0}] [strobe 252 {1 1 1 1 1 1}]]
     set rows [list [strobe 0 {1 1 1 1 1 1}] [strobe -240 {1 0 0 0 0 0}] \
         [strobe -256 {0 0 0 0 0 0}] [strobe -250 {1 0 0 0 0 0}] {*}$others]
-    set forward [lindex [model_params::thresholds $rows $::design 36.0] 0 0]
+    set forward [lindex [model_params::thresholds $rows $::design 15.0] 0 0]
     set rows [list [strobe 0 {1 1 1 1 1 1}] [strobe -250 {1 0 0 0 0 0}] \
         [strobe -256 {0 0 0 0 0 0}] [strobe -240 {1 0 0 0 0 0}] {*}[lreverse $others]]
-    list [format %.1f $forward] [format %.1f [lindex [model_params::thresholds $rows $::design 36.0] 0 0]]
+    list [format %.1f $forward] [format %.1f [lindex [model_params::thresholds $rows $::design 15.0] 0 0]]
 } -result {-253.0 -253.0}
 
 test thresholds-one-side {a comparator that reads one value at every strobe fails} -body {
     set rows [list [strobe 0 {0 0 0 0 0 0}] [strobe -244 {1 0 0 0 0 0}] \
         [strobe -252 {1 0 0 0 0 0}] [strobe -262 {1 0 0 0 0 0}]]
-    model_params::thresholds $rows $::design 36.0
+    model_params::thresholds $rows $::design 15.0
 } -returnCodes error -match glob -result {comparator 0: read 1 at every strobe*}
 
-test thresholds-beyond-reach {a gap wider than the servo's reach fails} -body {
+test thresholds-too-wide {a bracket wider than a servo step fails} -body {
     # comparator 1 reads 1 down to -175 mV in its own window and 0 only in comparator 0's
     set rows [list [strobe 0 {1 0 0 0 0 0}] [strobe -245 {1 0 0 0 0 0}] [strobe -257 {0 0 0 0 0 0}] \
         [strobe -150 {1 1 0 0 0 0}] [strobe -162 {1 1 0 0 0 0}] [strobe -175 {1 1 0 0 0 0}]]
-    model_params::thresholds $rows $::design 36.0
+    model_params::thresholds $rows $::design 15.0
 } -returnCodes error -match glob -result {comparator 1: bracket of 70.0 mV is wider*}
 
 test strobes-garbled {a strobe line without six decisions fails} -setup {
@@ -151,5 +151,47 @@ test mean-code-gain {input units 1 % large read 0.5 %FS high at 0.5 FS} -setup {
 } -result 0.5 -cleanup {
     removeDirectory model_gain
 }
+
+
+# model run logs: the sweep's closure and unit errors, and the peaks
+proc sweep_log {closure units} {
+    set log "VCD info: nothing\nclosure_pct = $closure\n"
+    set unit 0
+    foreach {read model} $units {
+        append log "unit $unit error: read $read, model $model\n"
+        incr unit
+    }
+    return $log
+}
+
+test sweep-worst-last {the worst unit miss is found when it comes last} -body {
+    set log [sweep_log -0.021 {0.001 0.001 0.002 0.002 0.0 0.0 0.001 0.001 -0.001 -0.001 0.0005 0.0035}]
+    rounded [model_params::sweep_figures $log]
+} -result {-0.021000 0.300000}
+
+test sweep-worst-first {the worst unit miss is found when it comes first} -body {
+    set log [sweep_log 0.05 {0.0005 0.0035 0.001 0.0011 0.002 0.002 0.0 0.0 0.001 0.001 -0.001 -0.001}]
+    rounded [model_params::sweep_figures $log]
+} -result {0.050000 0.300000}
+
+test sweep-no-closure {a log without the closure fails} -body {
+    model_params::sweep_figures [string map {closure_pct other} [sweep_log 0.0 {0 0 0 0 0 0 0 0 0 0 0 0}]]
+} -returnCodes error -match glob -result "*no closure_pct*"
+
+test sweep-five-units {a log with five unit errors fails} -body {
+    model_params::sweep_figures [sweep_log 0.0 {0 0 0 0 0 0 0 0 0 0}]
+} -returnCodes error -match glob -result "*5 unit errors, not six*"
+
+test sweep-garbled {a unit error that is not a number fails} -body {
+    model_params::sweep_figures [sweep_log 0.0 {0 0 0 0 0 0 0 0 0 0 x 0}]
+} -returnCodes error -match glob -result "*not a unit error*"
+
+test peak-read {the peak of V is read from its own line} -body {
+    model_params::peak_fs "x1_peak_fs = 0.652195\nv_peak_fs = 0.626817\n" v
+} -result 0.626817
+
+test peak-missing {a log without the peak fails} -body {
+    model_params::peak_fs "x1_peak_fs = 0.652195\n" v
+} -returnCodes error -match glob -result "*no v_peak_fs*"
 
 cleanupTests

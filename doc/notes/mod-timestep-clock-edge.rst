@@ -181,3 +181,56 @@ ramp, and the behavioural clock with the 0.25 ns step limit ran through and
 read 2.53 mV in 17.8 minutes. int1_start now uses both, like mod_dc and
 testmode. Through signoff sim it read 2.33 mV at slow in 16.1 minutes and
 4.44 mV at fast in 16.5 minutes, the two runs side by side, and 2.53 mV at typical in 16.2 minutes.
+
+Trapezoidal rule
+----------------
+
+The configuration's [spice] options set method=gear for every deck. In the
+model's threshold run (clkgen, the level shifters, OTA2 with its CMFB, the
+ladder and all six comparators, the same clock and 0.25 ns step limit), run
+alone on one deck, method=trap took 13739 Newton iterations and 3757 time
+points where gear took 20727 and 5727, and read every strobe's OUT2 within
+0.2 mV and every decision the same. modulator.inc and the threshold run now
+set method=trap, with trtol, reltol and the step limit unchanged; the other
+block benches keep gear.
+
+We then ran every whole-modulator run that CI makes, through signoff sim:
+mod_dc at -0.7, 0.1 and 0.8 FS at the three corners, and testmode in both
+samples at the three corners, nine to ten simulations at once on the eight
+cores. None stopped. Against the clean-clone CI run of 15:24 UTC (gear,
+eight at once):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Newton iterations, trap / gear
+     - Accepted and rejected points, trap / gear
+     - Transient seconds, trap / gear
+   * - mod_dc, typical, 0.1 FS
+     - 64633 / 87005
+     - 13735 + 2468 / 18856 + 5093
+     - 927 / 1064
+   * - mod_dc, slow, 0.8 FS
+     - 64123 / 85589
+     - 13090 + 2526 / 18093 + 5165
+     - 844 / 1026
+   * - testmode, typical, sample 1
+     - 163007 / 220766
+     - 34921 + 6219 / 48071 + 12833
+     - 2254 / 2621
+   * - testmode, slow, sample 2
+     - 160683 / 218754
+     - 33359 + 6091 / 46364 + 13013
+     - 2228 / 2624
+
+Per half-period mod_dc now takes 673 Newton iterations instead of 906, and
+testmode 657 instead of 890; the seconds fell less than the iterations
+because the machine carried more runs than cores. The figures moved within
+what the runs resolve: mod_dc read 0.177, 0.069 and 0.076 % FS at typical
+(gear 0.177, 0.038 and 0.076; the window's step is 0.032 % FS) and 1.590 mW
+against 1.588 mW, and testmode_reading 0.021 / 0.004, 0.059 / 0.151 and
+0.069 / 0.008 % of a unit (samples 1 / 2 at typical, slow and fast; gear
+0.025 / 0.058, 0.149 / 0.181 and 0.018 / 0.076). With fixed seeds the runs
+repeat exactly, and CI makes the same runs. The cost targets stay unmet
+(pending row mod_dc_cost).

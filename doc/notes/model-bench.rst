@@ -66,6 +66,25 @@ ngspice has no periodic noise analysis, so the OTA term is an estimate from
 because the kit's fully-on hv nMOS gives negative thermal noise and would
 make .noise read low. The transient runs are noiseless.
 
+DAC units rounded by the integrators' operating point
+------------------------------------------------------
+
+The dac deck's ideal integrators (a gain of 1e5 around 1 pF) had no DC
+path, so their operating point was set by the switches' leakage into the
+summing nodes alone. At typical and fast the output difference started at
+78 to 80 V, and at fast sample 3 at -682 V. The charge steps of about
+0.08 V were then read as differences of those values with reltol 1e-4, and
+came out rounded to 0.01 or 0.1 fC: fast sample 3 read 81.5 fC for five
+units and 81.6 fC for the sixth, and typical sample 3 read 90.0, 90.4 and
+90.2 fC. Only slow, whose start lay at 0.3 V, read to 0.1 aF. The unit
+errors that the model took at typical and fast, in the CI run of 15:24 UTC
+and in the model runs before it, were therefore rounding and not the
+array's mismatch. A 100 Mohm resistor across each integrator's capacitor
+now sets the operating point; it starts within 14 mV of zero difference at
+fast sample 3, and the steps droop by 0.02 % over the 19 ns to their
+reading, the same for every unit. Rerun alone, fast sample 3 read 81.41 to
+81.55 fC and typical sample 3 90.19 to 90.34 fC.
+
 Thresholds in half the quantizer bench's strobes
 ------------------------------------------------
 
@@ -76,29 +95,37 @@ all six comparators at clkgen's strobe, with the level shifters and the bias
 cell. It leaves sampler2 and integrator 2's DAC out and moves OUT2 through
 the transfer's 750 fF on each summing node from a bench source instead. That
 source is a servo. After each strobe the deck's control script stops the
-transient, reads the comparator under test, and moves OUT2 by 12 mV towards
-its threshold, or to the middle of the bracket once the decision has
-flipped, and then resumes. Four strobes a comparator reach 24 mV from the
-design threshold and end with a bracket of 3 to 12 mV, 25 half-periods in
-all. The thresholds are then read as in the quantizer bench, from OUT2 just
-before each strobe and the decisions 5 ns after it. CMC starts at the bias
-cell's VBN from an operating point, because a guessed start (0.45 V) moved the
-thresholds at slow by up to 120 mV in the first tries.
+transient, reads the comparator under test and OUT2 just before the strobe,
+and moves OUT2 by 12 mV towards its threshold, or to the middle of the
+bracket once the decision has flipped, and then resumes. Each comparator
+takes strobes until its bracket is narrower than 8 mV, 8 % of the 100 mV
+step, at most eight, so the servo reaches 84 mV from the design threshold;
+three or four strobes a comparator and 20 to 24 half-periods in all are
+usual. The thresholds are then read as in the quantizer bench, from OUT2
+just before each strobe and the decisions 5 ns after it. CMC starts at the
+bias cell's VBN from an operating point, because a guessed start (0.45 V)
+moved the thresholds at slow by up to 120 mV in the first tries.
 
 Without mismatch at slow the run read -252.5, -154.2, -48.8, 49.2, 151.3
 and 253.8 mV, against -250.7, -153.8, -52.5, 49.8, 152.7 and 250.2 mV from
 the quantizer bench at the slow-cold crossing.
 
-A comparator that reads the same decision at all four of its strobes, or
-whose bracket is wider than 36 mV, has not been located. The threshold run
-first took the last strobe, or the bracket's end nearer the design value, in
-that case, which puts a bound into the model instead of a threshold. It now
-fails the run. In the clean-clone CI run of 15:24 UTC, comparator 0 at fast,
-sample 1, read 1 at every strobe down to -275.7 mV, and that run's 62.95 dB
-came from the bound. A servo whose step doubled until the decision flipped
-was tried on all nine runs: fast samples 1 and 3 then ended on 45 mV
-brackets, and other brackets widened from 12 to 23 mV, so it was not kept.
-The sndr row is open until the outer comparators get more strobes.
+A comparator that reads the same decision at every strobe, or whose bracket
+is wider than 15 mV (a servo step and its landing error), has not been
+located, and the run fails. The first servo gave each comparator four
+strobes and moved OUT2 from its value 5 ns after the strobe, so it reached
+only about 24 mV. It first took the last strobe, or the bracket's end nearer
+the design value, for a comparator it had not located, which put a bound
+into the model instead of a threshold: in the clean-clone CI run of
+15:24 UTC, comparator 0 at fast, sample 1, read 1 at every strobe down to
+-275.7 mV, and that run's 62.95 dB came from the bound. Once the run failed
+on it instead, the sndr row could not be judged at fast sample 1, and the
+planted quantizer fault, which needs the row to pass without it, was not
+caught. A servo whose step doubled until the decision flipped was tried on
+all nine runs: fast samples 1 and 3 then ended on 45 mV brackets, and other
+brackets widened from 12 to 23 mV, so it was not kept. The servo above,
+run alone on fast sample 1's deck, put comparator 0 at -275.9 mV within a
+6.9 mV bracket in 24 strobes.
 
 Test mode, table and tone
 -------------------------
@@ -121,9 +148,12 @@ Results
 -------
 
 All nine runs of ``signoff sim signoff/dsadc.toml model --corner
-typical,slow,fast -j 2`` (model fed from the schematic cells with integrator
-1's array extracted, three mismatch samples each) met the sndr row. The
-sfdr row is a stretch row and missed in three runs. Noise and distortion are
+typical,slow,fast --samples 3 -j 5`` (21 December 2026, 20:42 UTC, with the
+servo above, the DAC deck's integrators fixed, the threshold run on the
+trapezoidal rule and the table filled from the six-unit sweep; model fed
+from the schematic cells with integrator 1's array extracted, three mismatch
+samples each) met the sndr row, the worst at 62.60 dB at fast sample 3. The
+sfdr row is a stretch row and missed in five runs. Noise and distortion are
 signal over each part in the band, in dB.
 
 .. list-table::
@@ -136,23 +166,30 @@ signal over each part in the band, in dB.
      - Thermal noise
      - Distortion
    * - typical, samples 1 / 2 / 3
-     - 64.42 / 64.38 / 64.19
-     - 74.66 / 75.87 / 76.09
-     - 66.30 / 66.25 / 65.86
-     - 71.15 / 70.56 / 70.73
-     - 73.00 / 74.06 / 74.28
+     - 63.72 / 64.08 / 64.40
+     - 72.99 / 74.93 / 74.62
+     - 66.09 / 66.75 / 65.93
+     - 70.53 / 69.39 / 71.46
+     - 70.44 / 71.93 / 74.34
    * - slow, samples 1 / 2 / 3
-     - 63.55 / 64.67 / 64.93
-     - 71.36 / 74.04 / 83.16
-     - 65.87 / 65.82 / 66.45
-     - 72.49 / 74.12 / 70.41
-     - 68.97 / 73.92 / 83.89
+     - 63.80 / 63.81 / 64.84
+     - 70.71 / 73.94 / 76.45
+     - 66.14 / 66.37 / 66.62
+     - 72.50 / 69.32 / 70.60
+     - 69.30 / 71.68 / 76.31
    * - fast, samples 1 / 2 / 3
-     - 62.95 / 63.04 / 63.80
-     - 71.02 / 69.03 / 72.31
-     - 65.89 / 66.14 / 65.87
-     - 69.33 / 69.21 / 70.01
-     - 68.77 / 68.73 / 72.30
+     - 63.09 / 63.55 / 62.60
+     - 70.62 / 71.60 / 67.76
+     - 65.79 / 66.43 / 65.47
+     - 69.99 / 69.65 / 71.16
+     - 68.95 / 69.75 / 67.23
+
+The six-unit sweep closed within 0.086 % of a unit in every run (closure
+-0.021 to +0.086 %), and its unit errors missed the model's by 0.021 to
+0.065 % of a unit at worst. In the 19:48 UTC runs, with the first DAC deck
+and the table from five pairs, the same bench read 62.32 to 64.58 dB.
+With the first servo the clean-clone CI run of 15:24 UTC had read 62.95 to
+64.93 dB, fast sample 1's figure resting on a bound for comparator 0.
 
 The margin is thinnest at fast, where 125 C raises the thermal noise. The
 ideal loop gives 66.1 to 66.5 dB of quantisation noise in the same
@@ -163,7 +200,11 @@ threshold run's CMC start was fixed), which read 72.1 dB of distortion, the
 noise-free run read 75.3 dB with ideal thresholds, 72.2 dB with an ideal DAC
 and 73.0 dB with ideal OTAs, so the thresholds' spread sets most of it.
 
-The block figures behind the model, over the three samples of each corner:
+The block figures behind the model, over the three samples of each corner
+(the thresholds from the 20:42 UTC runs, the rest from the runs before the
+CI run of 15:24 UTC; the OTA, settling and noise runs did not change
+between them, and the DAC unit errors at typical and fast there were
+rounded, see above):
 
 .. list-table::
    :header-rows: 1
@@ -185,9 +226,9 @@ The block figures behind the model, over the three samples of each corner:
      - 3e-6
      - 1.2e-4 to 1.7e-4
    * - comparator 0 and 5 thresholds (mV)
-     - -272.5 to -264.0, 252.8 to 261.5
-     - -273.9 to -265.6, 253.9 to 263.0
-     - -275.7 to -269.7, 251.2 to 259.7
+     - -276.3 to -264.5, 250.9 to 263.0
+     - -270.9 to -264.7, 249.9 to 263.3
+     - -276.7 to -264.2, 249.5 to 262.3
    * - DAC unit errors against their mean (%)
      - -0.30 to +0.23
      - -0.22 to +0.24
@@ -200,11 +241,26 @@ The block figures behind the model, over the three samples of each corner:
 OTA1's DC figures agree with ota_dc at typical without mismatch (56.25 dB
 at rest, 55.05 and 55.63 dB at +-0.21 V per side). OTA2 at fast loses 11 dB
 at 0.21 V per side in the DC run, which ota_dc does not check because it
-measures OTA2 at rest only. Comparator 0's threshold sits 14 to 26 mV below
-its design value in every run and comparator 5's 1 to 13 mV above it, so
-the outer thresholds spread wider than comp_offset's mean of about -11 mV
-alone would make them. The OTA1 noise estimate comes out at about three
-quarters of the kT/C power, where the budget assumed half.
+measures OTA2 at rest only. The model bench now prints each OTA's peak
+output swing during the tone and its gain there (out1_peak_mv,
+ota1_gain_peak_db, out2_peak_mv, ota2_gain_peak_db), taken at the end of each
+half-period. We take OTA2's output there to be V = X2 - lambda b3 D, X2 with
+the b3 branch's step, as the architecture's loop equations give it. In the
+20:42 UTC runs V peaked at 182 to 189 mV per side, where OTA2's sweep gives
+53.6 to 54.0 dB at typical and slow and 45.4 to 45.8 dB at fast; X1 peaked
+at 194 to 196 mV per side, where OTA1 keeps 54.0 dB or more. OTA2's 1 um sinks against OTA1's 2 um are the first suspect; no
+change to OTA2 has been tried, because each one reruns every row of the
+loop. The model itself applies OTA2's error at X2 and not at V.
+
+Comparator 0's threshold sits 14 to 27 mV below its design value in every
+run and comparator 5's 0 to 13 mV above it, and comparators 1 and 4 spread
+outwards by 3 to 19 mV as well, so the thresholds widen about in proportion
+to their design values: the three pairs' summed spans over their design
+spans (900 mV) come out at 1.050 to 1.071 in the nine 19:48 UTC runs. OUT2's common mode
+sat 3 to 13 mV below 0.6 V at the strobes of those runs, and the quantizer
+bench found each millivolt of common-mode error moving the outer thresholds
+by up to two, which would fit; no run has tested that cause alone. The OTA1 noise estimate comes out at about three quarters
+of the kT/C power, where the budget assumed half.
 
 The planted fault tests/faults/quantizer_copied_threshold.patch (comparator
 3 wired with comparator 2's threshold pair) read 57.82 dB of SNDR and
@@ -214,16 +270,20 @@ of the model bench), and the threshold run found comparator 3 at -48.5 mV.
 Cost
 ----
 
-The nine runs above took 214 to 249 s each beside other simulations on the
-machine, 34.6 minutes of one core in all (3.9 minutes a run), against a
-target of 3 minutes. In typical sample 1 the parts were the OTA sweep 2 s,
-the DAC units 13 s, the noise run 2 s, the settling run 38 s, the threshold
-run 145 s, Icarus 17 s and the two spectra 3 s. The threshold run's 25
-half-periods cost about 5.8 s each with its 0.25 ns step limit. With a
-0.5 ns limit it stopped with a time step too small at typical, and with
-three strobes a comparator (19 half-periods) comparator 0 in typical sample
-1 lay beyond the servo's reach, so neither saving was kept. The bench's
-``minutes`` is 6.
+With the first servo, nine runs took 214 to 249 s each beside other
+simulations on the machine, against a target of 3 minutes; in typical
+sample 1 the parts were the OTA sweep 2 s, the DAC units 13 s, the noise run
+2 s, the settling run 38 s, the threshold run 145 s, Icarus 17 s and the two
+spectra 3 s. With the servo above, the nine runs of 19:48 UTC took 186 to
+221 s each, eight at a time on the machine's eight cores, and the threshold
+run took 20 to 25 half-periods. Alone, on fast sample 1's deck, it took
+120 s for 24 half-periods: 5727 time points and 20727 Newton iterations, 102
+of its 113 s in loading the devices. Larger steps were tried on that deck,
+each alone: a 0.5 ns step limit stopped with a time step too small at
+512 ns (trouble node vrefp), no limit at 12 ns, and a truncation tolerance
+of 12 at 562 ns (trouble node clk); a tolerance of 20 ran through in 77 s.
+Because which setting stops changes from deck to deck (design note on the
+clock-edge stop), none was kept. The bench's ``minutes`` is 6.
 
 What the model leaves out
 -------------------------
