@@ -10,8 +10,10 @@ namespace eval model_params {
     # design thresholds of OUT2 in mV, comparator 0 first
     variable design_mv {-250 -150 -50 50 150 250}
 
-    # strobes of the threshold run's servo for one comparator, at most (reach 7 x 12 mV)
-    variable max_tries 8
+    # strobes of the threshold run's servo for one comparator, at most: the reach of 11 x 12 mV
+    # passes the next design threshold, so that a threshold wired to a neighbour's taps is
+    # still located and carried into the model
+    variable max_tries 12
 
     # X1 at the model's largest swing, 0.21 V per side
     variable swing_v 0.42

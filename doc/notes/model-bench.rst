@@ -99,7 +99,8 @@ transient, reads the comparator under test and OUT2 just before the strobe,
 and moves OUT2 by 12 mV towards its threshold, or to the middle of the
 bracket once the decision has flipped, and then resumes. Each comparator
 takes strobes until its bracket is narrower than 8 mV, 8 % of the 100 mV
-step, at most eight, so the servo reaches 84 mV from the design threshold;
+step, at most twelve, so the servo reaches 132 mV from the design threshold,
+past the next design threshold;
 three or four strobes a comparator and 20 to 24 half-periods in all are
 usual. The thresholds are then read as in the quantizer bench, from OUT2
 just before each strobe and the decisions 5 ns after it. CMC starts at the
@@ -126,6 +127,17 @@ all nine runs: fast samples 1 and 3 then ended on 45 mV brackets, and other
 brackets widened from 12 to 23 mV, so it was not kept. The servo above,
 run alone on fast sample 1's deck, put comparator 0 at -275.9 mV within a
 6.9 mV bracket in 24 strobes.
+
+With at most eight strobes a comparator (84 mV of reach) the planted
+quantizer fault, comparator 3 wired to comparator 2's taps, was caught in
+seven of the nine runs of the clean-clone CI run of 20:53 UTC (56.6 to
+58.3 dB), but in the other two comparator 3's own strobes stopped short of
+its threshold near -50 mV and comparator 2's strobes left it a 21 mV
+bracket, so those runs failed. signoff counts a row that has runs without a
+value as not judged, so the fault was not caught. With twelve strobes
+comparator 3 is located in its own window, and all nine runs of the fault
+read 56.5 to 58.4 dB (signoff sim on a patched copy, 22:09 UTC); the runs
+without the fault take no more strobes than before and read the same.
 
 Test mode, table and tone
 -------------------------
