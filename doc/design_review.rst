@@ -239,9 +239,13 @@ ran the whole modulator at slow and fast with its internal nodes saved.
        reading is incremental (228 half-periods). Lifting the 0.25 ns step
        limit stopped every run at a falling clock edge, so it stays, and a
        looser truncation tolerance (trtol 20) saved a third of the Newton
-       iterations but stopped one of three mod_dc runs the same way.
-     - CI wall time and minutes per bench in the README; the design note on
-       the clock-edge stop
+       iterations but stopped one of three mod_dc runs the same way. The
+       trapezoidal rule saved a quarter of them and stopped none, and both
+       configurations start together.
+     - CI wall time and minutes per bench in the README (clean-clone CI run
+       of 22:18 UTC: 72 minutes, mod_dc 9.8 to 13.6 minutes of transistors,
+       testmode 25 to 27); the design note on the clock-edge stop; open item
+       mod_dc_cost
    * - R3-6
      - Near full scale X1 outgrows OTA1's swing, and mod_dc's window misses
        by 0.6 % FS at 0.95 FS in the ideal loop.

@@ -143,12 +143,13 @@ Test mode, table and tone
 -------------------------
 
 The logic bench benches/model_tb.sv puts the model and dsadc_ctrl together.
-It reads five pairs through the register bus as tb/tb_testmode.sv does
-(ADDR_CTRL with unit and reference, then ADDR_CMD start), with thermal noise
-on, and writes the table (level of code c is the charge of units 0 to c-1
-minus the rest, 2048 per unit). Neighbour pairs that take an end unit out of
-the loop misread by about 1 % of a unit, so the five pairs keep unit 2 or 3
-(design note on neighbour-pair readings). It then converts 65536 samples of
+It starts the six-unit sweep through the register bus with TEST_MODE and
+HOLD set (CTRL, then CMD bit 1), with thermal noise on, reads the six
+unit-error registers and CLOSURE, takes a sixth of the closure from each
+reading, chains them into unit errors and writes the table (level of code c
+is the charge of units 0 to c-1 minus the rest, 2048 per unit). Until the
+20:42 UTC runs it read five pairs tied to units 2 and 3 instead (design
+note on neighbour-pair readings). It then converts 65536 samples of
 a -3 dBFS tone at bin 541 (330.2 kHz at 40 MS/s), whose HD3 falls at
 990.6 kHz and HD2 at 660.4 kHz inside the 1 MHz band, after 1024
 half-periods of settling. A second, noise-free run of 16384 samples at bin
@@ -295,7 +296,12 @@ each alone: a 0.5 ns step limit stopped with a time step too small at
 512 ns (trouble node vrefp), no limit at 12 ns, and a truncation tolerance
 of 12 at 562 ns (trouble node clk); a tolerance of 20 ran through in 77 s.
 Because which setting stops changes from deck to deck (design note on the
-clock-edge stop), none was kept. The bench's ``minutes`` is 6.
+clock-edge stop), none was kept. The trapezoidal rule in place of gear
+(same deck, alone) took 13739 Newton iterations instead of 20727 and read
+the same strobes, and the threshold run now uses it. In the clean-clone CI
+runs of 20:53 and 22:18 UTC the nine model runs took 111 to 158 s each,
+eight simulations at a time, within the target of 3 minutes. The bench's
+``minutes`` is 6.
 
 What the model leaves out
 -------------------------

@@ -43,11 +43,13 @@ neither could show it.
 Fix and status
 --------------
 
-The model bench reads five pairs that each keep unit 2 or 3 against a unit
-of the other half (2-3, 0-3, 1-3, 2-4 and 2-5). They tie every unit to unit
-2, so the six errors against their mean follow, but without the closure
-check. In the model bench at typical, sample 1, the table's unit errors came
-within 0.084 % of a unit of the model's own, with thermal noise on during
-the readings. The plan's tester sequence still names neighbour pairs, and
-the testmode bench still reads only 2-3, so the choice of pairs for the
-production tester is open.
+At first the model bench read five pairs that each kept unit 2 or 3
+against a unit of the other half (2-3, 0-3, 1-3, 2-4 and 2-5), without the
+closure check. Once the control logic had the HOLD bit (design note on the
+pair hold), the model bench switched to the six-unit sweep with HOLD set: it
+takes a sixth of the closure from each reading and chains them into the
+table. In the nine model runs of 20:42 UTC the closure stayed within
+0.086 % of a unit and the table's unit errors within 0.065 % of the model's
+own, with thermal noise on during the readings. The testmode bench still
+reads only 2-3 with HOLD clear, so no other pair has run on transistors
+(open item testmode_pairs).

@@ -28,8 +28,8 @@ P1 P2 and P1H P2H --> [dacphase], one per integrator --> P1D P2D (DAC reference 
 ## Results
 
 The figures below come from the clean-clone `.ci/run` of 2026-12-21 that
-started at 15:24 UTC on the design as it stands, alone on the machine's eight
-cores (6313 s of wall time, SIGNOFF PASS for dac_array and SIGNOFF OPEN for dsadc, exit 0). Transistor figures are on schematic netlists with estimated
+started at 22:18 UTC on the design as it stands, alone on the machine's eight
+cores (4298 s of wall time, SIGNOFF PASS for dac_array and SIGNOFF OPEN for dsadc, exit 0). Transistor figures are on schematic netlists with estimated
 wire loads, except integrator 1's DAC array, which every bench simulates from
 its extracted layout (capacitance only). The sndr and sfdr figures come from
 the real-number model fed from block simulations at the same corner and
@@ -39,12 +39,12 @@ order. Every testmode run read forced_code_misses = 0.
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
 | function_typical | at most 1 %FS | 0.177 %FS worst of -0.7, 0.1 and 0.8 FS | mod_dc, typical | met |
-| dc_tracking | at most 1 %FS | 0.177, 0.177 and 0.177 %FS (worst DC point at each corner) | mod_dc | met |
-| power | at most 5 mW | 1.588 mW | mod_dc, typical | met |
-| model_agreement | at most 0.5 %FS | 0.158, 0.063 and 0.221 %FS (worst DC point at each corner) | mod_dc, model against transistors | met |
-| testmode_reading | at most 0.2 % of a unit | 0.025 / 0.058, 0.149 / 0.181 and 0.018 / 0.076 % (sample 1 / 2) | testmode, 2 samples | met |
-| sndr | at least 62 dB | 64.19 to 64.42, 63.55 to 64.93 and 62.95 to 63.80 dB over 3 samples | model | fast sample 1 took an unlocated threshold (comparator 0 read 1 at every strobe); the bench now fails that run, pending |
-| sfdr (stretch) | at least 72 dB | 74.66 to 76.09, 71.36 to 83.16 and 69.03 to 72.31 dB over 3 samples | model | missed in 3 of 9 runs, gates nothing |
+| dc_tracking | at most 1 %FS | 0.177, 0.177 and 0.208 %FS (worst DC point at each corner) | mod_dc | met |
+| power | at most 5 mW | 1.592 mW | mod_dc, typical | met |
+| model_agreement | at most 0.5 %FS | 0.126, 0.095 and 0.126 %FS (worst DC point at each corner) | mod_dc, model against transistors | met |
+| testmode_reading | at most 0.2 % of a unit | 0.021 / 0.004, 0.059 / 0.151 and 0.069 / 0.008 % (sample 1 / 2) | testmode, 2 samples | met |
+| sndr | at least 62 dB | 63.72 to 64.40, 63.80 to 64.84 and 62.60 to 63.55 dB over 3 samples | model | met |
+| sfdr (stretch) | at least 72 dB | 72.99 to 74.93, 70.71 to 76.45 and 67.76 to 71.60 dB over 3 samples | model | missed in 4 of 9 runs, gates nothing |
 | ota_gain | at least 50 dB | 54.4, 54.9 and 52.8 dB | ota_dc | met |
 | ota_stability | at most 10 % | 0.096, 0.096 and 0.094 % | ota_step | met |
 | bias_startup | at most 2 % | 0, 0 and 0 % | bias_start | met |
@@ -61,10 +61,11 @@ order. Every testmode run read forced_code_misses = 0.
 | levelshift_delay (the project's own) | at most 1 ns | 0.60, 0.85 and 0.51 ns | clkgen | met |
 | charge_skew (the project's own) | within +-0.2 ns | +0.08 to +0.17, +0.12 to +0.29 and +0.05 to +0.11 ns | clkgen | missed at slow, pending |
 
-In the same run all four planted faults were caught: the level shifter's narrow pull-down by late_phase_gap (-0.206 ns at slow, after the clkgen bench got its nodeset start), comparator 3 wired with comparator 2's threshold pair by the model's sndr (56.0 to 61.4 dB over the nine runs), Q2's window weight one low by logic_bench, and the short DAC unit of the drawn array by dac_unit_spread (signoff/dac_array.toml).
+In the same run all four planted faults were caught: the level shifter's narrow pull-down by late_phase_gap (-0.206 ns at slow), comparator 3 wired with comparator 2's threshold pair by the model's sndr (56.5 to 58.4 dB over the nine runs), Q2's window weight one low by logic_bench, and the short DAC unit of the drawn array by dac_unit_spread (signoff/dac_array.toml).
 
 The model bench runs five short block decks at the corner and mismatch
-sample, fills the correction table through the test mode on the model, and
+sample, fills the correction table through the test mode's six-unit sweep on
+the model (closure within 0.086 % of a unit in every run), and
 converts a -3 dBFS tone at 330.2 kHz, whose HD3 falls at 990.6 kHz in the
 band. mod_dc runs the whole-modulator deck, then the same block decks and the
 model at the same DC input, and model_agreement holds the two mean codes
@@ -73,12 +74,12 @@ split into quantisation noise, thermal noise and distortion, and what the
 model leaves out. Its OTA noise is an estimate from .noise, because ngspice
 has no periodic noise analysis.
 
-The mean code of mod_dc comes out the same at all three corners at -0.7
-and 0.1 FS (0.1768 and 0.0379 % FS), although the code sequences differ, so
-at those points the figure shows the window's own resolution rather than
-the circuit. In three mismatch samples at 0.8 FS, with OTA1 sized for
-offset, mod_dc reads 0.082, 0.145 and 0.013 % FS (design note on the DC
-records). The test-mode reading and its charge bench run in one ngspice
+The mean code of mod_dc moves in steps of about 0.032 % FS, the triangular
+window's resolution: at -0.7 FS it reads 0.1768 % FS at typical and slow and
+0.2083 % FS at fast, and the trapezoidal rule moved the typical 0.1 FS point
+by one step (0.0379 to 0.0694 % FS). In three mismatch samples at 0.8 FS,
+with OTA1 sized for offset and gear, mod_dc read 0.082, 0.145 and
+0.013 % FS (design note on the DC records). The test-mode reading and its charge bench run in one ngspice
 process, with the control logic co-simulated in Icarus. signoff/pending
 gives the reason for every open item. The datasheet (doc/datasheet.md)
 collects the figures with the IP's pins, operating conditions and curves.
@@ -242,40 +243,40 @@ SIGNOFF PASS, its planted layout fault caught, in about three minutes.
 
 The whole modulator as transistors (about 900 MOS devices and the kit's
 capacitors and resistors) is the binding cost. mod_dc runs 96 half-periods and
-testmode 248, one ngspice thread each, with KLU, reltol 1e-3, a
-breakpoint-free clock and a 0.25 ns step limit, for the reasons in the design
-note on the clock-edge stop. ngspice's rusage counts about 151 accepted and 32
-rejected time points per half-period and 3.7 Newton iterations per point, and
-device evaluation takes 91 % of the time (runs of the previous design). Alone on the machine a mod_dc run of the previous design
-takes 10.6 minutes (`make convert`, 6.5 s per half-period after the operating
-point) and a testmode run 25 minutes beside four other simulations. testmode now costs about what mod_dc
-costs per half-period, because it sets xtrtol=7 (ngspice had lowered trtol to
-1 for the co-simulated logic) and its reading is incremental.
+testmode 248, one ngspice thread each, with KLU, reltol 1e-3, the trapezoidal
+rule, a breakpoint-free clock and a 0.25 ns step limit, for the reasons in the
+design note on the clock-edge stop. ngspice's rusage counts about 143
+accepted and 26 rejected time points per half-period of mod_dc and 673 Newton
+iterations (906 with gear, the configuration's method for the block benches),
+and device evaluation takes about 90 % of the time. testmode costs about
+what mod_dc costs per half-period, because it sets xtrtol=7 (ngspice had
+lowered trtol to 1 for the co-simulated logic) and its reading is
+incremental.
 
-The clean-clone CI run of 15:24 UTC, alone on the machine's eight cores,
-took 6313 s (105 minutes): 82 minutes in the dsadc spec check, 20 in its
-three planted faults and about 3 for the array's own configuration and the
-build. signoff starts the nine mod_dc runs first and the six testmode runs
-after them, so these two benches set most of the wall time. Per run, with
-the machine full:
+The clean-clone CI run of 22:18 UTC, alone on the machine's eight cores,
+took 4298 s (72 minutes): 58 minutes in the dsadc spec check and 14 in its
+three planted faults, with the array's own configuration beside the first and
+the build before. The run before the trapezoidal rule and the concurrent
+start (15:24 UTC, gear) took 6313 s.
+
+signoff starts the nine mod_dc runs first, the six testmode runs after them,
+then the model, and the project's own rows last, so int1_start ends the spec
+check. Both configurations start together (`make signoff`), so
+dac_array's checks run beside dsadc's first simulations. Per run, with the
+machine full:
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
-| mod_dc | 9 | 17.3 to 18.3 for the transistors, then 3.2 to 3.6 for the model's block runs and the model |
-| testmode | 6 | 43 to 45 |
-| int1_start | 3 | 15 to 16 |
+| mod_dc | 9 | 9.8 to 13.6 for the transistors, then 1.5 to 2.1 for the model's block runs and the model |
+| testmode | 6 | 25 to 27 |
+| int1_start | 3 | 14 to 15 |
 | quantizer | 3 | 7 |
-| model | 9 | 3.2 to 3.6 |
+| model | 9 | 2.0 to 2.6 |
 | logic_flow | 1 | 10 (two threads) |
-| planted faults | 3 | 20 in all, mostly the model bench's nine reruns for the quantizer fault |
+| planted faults | 3 | 14 in all, mostly the model bench's nine reruns for the quantizer fault, two at a time |
 
-The targets of 6 minutes for mod_dc and of 60 and 75 minutes for CI are not
-met (signoff/pending, mod_dc_cost). A looser truncation tolerance saved a
-third of mod_dc's Newton iterations but stopped one run in three (design
-note on the clock-edge stop).
+CI's target of 75 minutes is met; those of 6 minutes for mod_dc and of 60
+minutes for CI are not (signoff/pending, mod_dc_cost). A looser truncation tolerance saved a third
+of mod_dc's Newton iterations but stopped one run in three; the trapezoidal
+rule saved a quarter and stopped none (design note on the clock-edge stop).
 
-The model bench costs 3.2 to 3.6 minutes of one core a run in CI, against a
-target of 3. Two thirds
-of it is the threshold run, 25 half-periods of OTA2 with the ladder and all
-six comparators. The planted quantizer fault reruns the model bench at every
-corner and sample, so it costs as much again.

@@ -55,19 +55,19 @@ its extracted layout, capacitance only), or the real-number model fed from
 block simulations at the same corner and mismatch sample. Three values list
 the typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives)
 and fast (ff, 1.32 V, 125 C, best-case passives) corners in that order. The
-figures come from the clean-clone CI run of 2026-12-21 at 15:24 UTC on the
+figures come from the clean-clone CI run of 2026-12-21 at 22:18 UTC on the
 design as it stands, except where a row names another run.
 
 | Parameter | Condition | Figure | Limit | Source |
 |---|---|---|---|---|
-| SNDR after correction | -3 dBFS, 330.2 kHz, 1 MHz band, 3 mismatch samples | 64.19 to 64.42, 63.55 to 64.93, 62.95 to 63.80 dB (the 62.95 dB run took comparator 0's threshold as a bound, see below) | at least 62 dB | model |
-| SFDR after correction | as above | 74.66 to 76.09, 71.36 to 83.16, 69.03 to 72.31 dB | at least 72 dB (stretch, missed in 3 of 9 runs) | model |
+| SNDR after correction | -3 dBFS, 330.2 kHz, 1 MHz band, 3 mismatch samples | 63.72 to 64.40, 63.80 to 64.84, 62.60 to 63.55 dB | at least 62 dB | model |
+| SFDR after correction | as above | 72.99 to 74.93, 70.71 to 76.45, 67.76 to 71.60 dB | at least 72 dB (stretch, missed in 4 of 9 runs) | model |
 | Dynamic range | SNDR = 0 dB extrapolated from -60 dBFS, no mismatch | 69.4, 69.7, 69.3 dB | | model (design note on the model records) |
-| DC error before correction | -0.7, 0.1 and 0.8 FS, worst point | 0.177, 0.177, 0.177 % FS | at most 1 % FS | whole modulator, transistors |
+| DC error before correction | -0.7, 0.1 and 0.8 FS, worst point | 0.177, 0.177, 0.208 % FS | at most 1 % FS | whole modulator, transistors |
 | DC error before correction | -0.95 to +0.95 FS, worst point, no mismatch | 0.272, 0.272, 0.335 % FS | | model |
 | DC error in mismatch | 0.8 FS, typical, 3 samples | 0.082, 0.145, 0.013 % FS | at most 1 % FS | whole modulator, transistors (design note on the DC records) |
-| Power, VDD and VDDH | typical, converting | 1.588 mW | at most 5 mW | whole modulator, transistors |
-| Test-mode reading against the unit's charge | unit 2 against unit 3, 2 samples | 0.025 / 0.058, 0.149 / 0.181, 0.018 / 0.076 % of a unit | at most 0.2 % | whole modulator, transistors, logic co-simulated |
+| Power, VDD and VDDH | typical, converting | 1.592 mW | at most 5 mW | whole modulator, transistors |
+| Test-mode reading against the unit's charge | unit 2 against unit 3, 2 samples | 0.021 / 0.004, 0.059 / 0.151, 0.069 / 0.008 % of a unit | at most 0.2 % | whole modulator, transistors, logic co-simulated |
 | OTA DC gain | worst of OTA1 at rest and at +-0.21 V per side and OTA2 at rest | 54.4, 54.9, 52.8 dB | at least 50 dB | ota_dc, transistors |
 | Integrator 1 settling to 0.1 % | largest loop step, -40 / 125 C | 9.9 / 14.6, 11.0 / 14.8, 8.4 / 13.0 ns | at most 20 ns | int1_settle, transistors, extracted array |
 | Comparator offset, sigma | 30 samples, untrimmed | 3.97, 3.87, 4.58 mV | at most 8 mV | comp_offset, transistors |
@@ -76,6 +76,14 @@ design as it stands, except where a row names another run.
 | Bias start-up error | 5 us after a 1 us and a 100 us supply ramp | 0, 0, 0 % | at most 2 % | bias_start, transistors |
 | Logic setup / hold slack | routed, slow and fast Liberty corners, 5 % derate | 12.99 / 0.081 ns worst | at least 0 ns | logic_flow, routed and extracted |
 
+The dynamic range, the DC error over the whole input range and the
+spectrum and DC error plots below come from the model with its block runs as
+they were before three changes of 2026-12-21 evening: the DAC charge run's
+integrators got an operating point (the unit errors at typical and fast had
+been rounded to 0.01 to 0.1 fC), the threshold run's servo reaches every
+threshold, and the table comes from the six-unit sweep. They have not been
+rerun since (design note on the model bench).
+
 The specification's limits that are not met, and every part not yet built or
 checked, are listed in the project's open items (signoff/pending). The
 ones that matter to a user of the IP are:
@@ -83,16 +91,18 @@ ones that matter to a user of the IP are:
 - The DAC's reference switches of integrator 1 connect up to 0.29 ns after
   the samplers' switches at slow, against the project's own limit of 0.2 ns.
   The loop's figures above include this skew.
-- The six-unit sweep of the test mode, and the HOLD bit that it needs, have
-  run on the model only. The transistor bench reads unit 2 against unit 3.
+- The six-unit sweep of the test mode with the HOLD bit that it needs has
+  run on the model only, where it fills the table in every model run and
+  closes within 0.09 % of a unit. The transistor bench reads unit 2
+  against unit 3 with HOLD clear.
 - OTA1 loses gain at its peak swing at 1.08 V and 125 C with fast or slow
   devices (44.5 dB), a combination outside the three corners above.
-- The model's DC run reads OTA2's gain at +-0.21 V per side as 44 dB at the
-  fast corner.
-- In one of the nine model runs (fast, sample 1) the threshold run did not
-  locate comparator 0's threshold, which lies below -275.7 mV. That run's
-  SNDR (62.95 dB) used the bound, and the SNDR row stays open until the
-  threshold run reaches it.
+- At the fast corner OTA2 gives 45.4 to 45.8 dB at the 182 to 189 mV per
+  side that the model puts on its output at the peak of a -3 dBFS tone,
+  against 50 dB; the model carries this into the SNDR above.
+- With mismatch the quantizer's thresholds spread outwards by about 5 to
+  7 % of their design values in the model bench's threshold runs, up to
+  27 mV at the outer ones; the SNDR above includes it.
 
 ## Curves
 
@@ -140,6 +150,8 @@ test mode:
    0.1 % larger than its reference reads about 5.
 4. Each reading is the charge difference of a unit and its neighbour, so
    the chain of six gives every unit's error e against the mean of the six.
+   The six readings close around the ring: take a sixth of CLOSURE from
+   each before chaining them (the least-squares fit).
    With c ones in the code, units 0 to c - 1 are high, and the level of code
    c is 2048 x (the sum of 1 + e over the high units minus the same sum over
    the others), rounded. Write the seven levels to TABLE.
