@@ -62,9 +62,9 @@ design as it stands, except where a row names another run.
 |---|---|---|---|---|
 | SNDR after correction | -3 dBFS, 330.2 kHz, 1 MHz band, 3 mismatch samples | 63.72 to 64.40, 63.80 to 64.84, 62.60 to 63.55 dB | at least 62 dB | model |
 | SFDR after correction | as above | 72.99 to 74.93, 70.71 to 76.45, 67.76 to 71.60 dB | at least 72 dB (stretch, missed in 4 of 9 runs) | model |
-| Dynamic range | SNDR = 0 dB extrapolated from -60 dBFS, no mismatch | 69.4, 69.7, 69.3 dB | | model (design note on the model records) |
+| Dynamic range | SNDR = 0 dB extrapolated from -60 dBFS, no mismatch | 68.5, 69.2, 67.6 dB | | model (design note on the model records) |
 | DC error before correction | -0.7, 0.1 and 0.8 FS, worst point | 0.177, 0.177, 0.208 % FS | at most 1 % FS | whole modulator, transistors |
-| DC error before correction | -0.95 to +0.95 FS, worst point, no mismatch | 0.272, 0.272, 0.335 % FS | | model |
+| DC error before correction | -0.95 to +0.95 FS, worst point, no mismatch | 0.240, 0.240, 0.272 % FS | | model (design note on the model records) |
 | DC error in mismatch | 0.8 FS, typical, 3 samples | 0.082, 0.145, 0.013 % FS | at most 1 % FS | whole modulator, transistors (design note on the DC records) |
 | Power, VDD and VDDH | typical, converting | 1.592 mW | at most 5 mW | whole modulator, transistors |
 | Test-mode reading against the unit's charge | unit 2 against unit 3, 2 samples | 0.021 / 0.004, 0.059 / 0.151, 0.069 / 0.008 % of a unit | at most 0.2 % | whole modulator, transistors, logic co-simulated |
@@ -76,13 +76,9 @@ design as it stands, except where a row names another run.
 | Bias start-up error | 5 us after a 1 us and a 100 us supply ramp | 0, 0, 0 % | at most 2 % | bias_start, transistors |
 | Logic setup / hold slack | routed, slow and fast Liberty corners, 5 % derate | 12.99 / 0.081 ns worst | at least 0 ns | logic_flow, routed and extracted |
 
-The dynamic range, the DC error over the whole input range and the
-spectrum and DC error plots below come from the model with its block runs as
-they were before three changes of 2026-12-21 evening: the DAC charge run's
-integrators got an operating point (the unit errors at typical and fast had
-been rounded to 0.01 to 0.1 fC), the threshold run's servo reaches every
-threshold, and the table comes from the six-unit sweep. They have not been
-rerun since (design note on the model bench).
+The dynamic range and the DC error over the whole input range come from
+`make model-records` of 2026-12-21, 23:34 UTC, and the curves below from
+`make plots` right after it.
 
 The specification's limits that are not met, and every part not yet built or
 checked, are listed in the project's open items (signoff/pending). The
@@ -109,7 +105,7 @@ ones that matter to a user of the IP are:
 ![Output spectrum](spectrum.png)
 
 The corrected output spectrum of the model at the typical corner without
-mismatch (`make plots`, 65.3 dB SNDR), 65536 points with a Hann window. The tone sits at 330.2 kHz, so its
+mismatch (`make plots`, 65.2 dB SNDR), 65536 points with a Hann window. The tone sits at 330.2 kHz, so its
 second and third harmonics fall inside the band at 660.4 kHz and 990.6 kHz.
 Above the band the noise rises steeply, because the second-order loop
 shapes the quantisation noise out of the band.
@@ -119,7 +115,7 @@ shapes the quantisation noise out of the band.
 The mean-code error against a DC input before correction. The lines are the
 model at each corner without mismatch (make model-records), and the points
 are the whole modulator as transistors at the three DC inputs (clean-clone
-CI runs of 08:44 and 15:24 UTC, which read the same figures). The error steps with the input because the mean of 64
+CI run of 22:18 UTC). The error steps with the input because the mean of 64
 codes under a triangular window resolves about 0.03 % FS.
 
 ![Integrator 1 settling](settling.png)
