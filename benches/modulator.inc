@@ -26,9 +26,9 @@ rclk clk_src clk 50
 
 * KLU and reltol 1e-3 cut the cost per half-period by three; with the earlier
 * pulse clock the mean code at 0.1 FS agreed with a reltol 1e-4 run to 1e-6 FS.
-* The trapezoidal rule in place of the configuration's gear took a third fewer
-* Newton iterations in the model's threshold run of the same clock, comparators and
-* OTA2, with the same thresholds to 0.2 mV (design note on the clock-edge stop).
+* The trapezoidal rule in place of the configuration's gear took a quarter fewer
+* Newton iterations in mod_dc and testmode (signoff sim of all fifteen runs, none
+* stopped, rows met; design note on the clock-edge stop).
 .option klu reltol=1e-3 method=trap
 
 * no differential charge at the start

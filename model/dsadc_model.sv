@@ -111,6 +111,10 @@ module dsadc_model #(
         return next;
     endfunction
 
+    function automatic real magnitude(input real x);
+        return x < 0.0 ? -x : x;
+    endfunction
+
     function automatic real integrate2(input real x, input real step);
         real start, next;
         start = error2(x);
@@ -147,8 +151,8 @@ module dsadc_model #(
 
         v  = x2 - LAMBDA * B3 * dac2;
         y  = quantize(v);
-        if ((x1 < 0.0 ? -x1 : x1) > x1_peak) x1_peak = (x1 < 0.0 ? -x1 : x1);
-        if ((v < 0.0 ? -v : v) > v_peak) v_peak = (v < 0.0 ? -v : v);
+        if (magnitude(x1) > x1_peak) x1_peak = magnitude(x1);
+        if (magnitude(v) > v_peak) v_peak = magnitude(v);
         u_last    = u;
         dac1_last = dac1;
         dac2_last = dac2;

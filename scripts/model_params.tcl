@@ -10,9 +10,10 @@ namespace eval model_params {
     # design thresholds of OUT2 in mV, comparator 0 first
     variable design_mv {-250 -150 -50 50 150 250}
 
-    # strobes of the threshold run's servo for one comparator, at most: the reach of 11 x 12 mV
-    # passes the next design threshold, so that a threshold wired to a neighbour's taps is
-    # still located and carried into the model
+    # the threshold run's servo step, and its strobes for one comparator at most: the reach of
+    # 11 steps of 12 mV passes the next design threshold, so that a threshold wired to a
+    # neighbour's taps is still located and carried into the model
+    variable step_mv 12
     variable max_tries 12
 
     # X1 at the model's largest swing, 0.21 V per side
@@ -521,14 +522,16 @@ reset
     # 6 ns later. Each comparator takes strobes until its bracket is narrower than 8 mV, at most
     # max_tries; the transient's stop time only bounds the whole servo, which ends earlier.
     variable max_tries
+    variable step_mv
+    set step [expr {$step_mv / 1000.0}]
     set strobes_max [expr {1 + $max_tries * [llength $design_mv]}]
     set stop_ns [expr {18.5 + 25 * $strobes_max}]
     append body "stop when time > 18.5n\ntran 0.25n ${stop_ns}n\n"
     append body "let half = vsup / 2\nlet vstart = 0.1 * vsup\nlet drive = 0\nlet strobe = 1\n"
     for {set comparator 0} {$comparator < 6} {incr comparator} {
         set target [expr {[lindex $design_mv $comparator] / 1000.0}]
-        append body [string map [list @K@ $comparator @TARGET@ $target @MAX@ $max_tries] {
-* comparator @K@: from its design threshold in 12 mV steps until its decision flips, then halving
+        append body [string map [list @K@ $comparator @TARGET@ $target @MAX@ $max_tries @STEP@ $step @STEP_MV@ $step_mv] {
+* comparator @K@: from its design threshold in @STEP_MV@ mV steps until its decision flips, then halving
 let lo = -1
 let hi = 1
 let tries = 0
@@ -547,12 +550,12 @@ while going > 0
       if out < hi
         let hi = out
       end
-      let next = out - 0.012
+      let next = out - @STEP@
     else
       if out > lo
         let lo = out
       end
-      let next = out + 0.012
+      let next = out + @STEP@
     end
     if lo > -1
       if hi < 1
@@ -626,6 +629,7 @@ echo "strobe_count = $&n"
 # located, so the run fails rather than put a bound in the model. Returns the thresholds and the width of each bracket.
 proc model_params::thresholds {rows design widest} {
     variable max_tries
+    variable step_mv
     set thresholds {}
     set widths {}
     for {set comparator 0} {$comparator < 6} {incr comparator} {
@@ -645,7 +649,7 @@ proc model_params::thresholds {rows design widest} {
         }
         if {$low eq "" || $high eq ""} {
             set side [expr {$low eq "" ? "1" : "0"}]
-            error "comparator $comparator: read $side at every strobe, so its threshold lies beyond the servo's reach of [expr {12 * ($max_tries - 1)}] mV"
+            error "comparator $comparator: read $side at every strobe, so its threshold lies beyond the servo's reach of [expr {$step_mv * ($max_tries - 1)}] mV"
         }
         set width [expr {abs($high - $low)}]
         if {$width > $widest} {

@@ -245,10 +245,11 @@ The whole modulator as transistors (about 900 MOS devices and the kit's
 capacitors and resistors) is the binding cost. mod_dc runs 96 half-periods and
 testmode 248, one ngspice thread each, with KLU, reltol 1e-3, the trapezoidal
 rule, a breakpoint-free clock and a 0.25 ns step limit, for the reasons in the
-design note on the clock-edge stop. ngspice's rusage counts about 143
-accepted and 26 rejected time points per half-period of mod_dc and 673 Newton
-iterations (906 with gear, the configuration's method for the block benches),
-and device evaluation takes about 90 % of the time. testmode costs about
+design note on the clock-edge stop. In the signoff sim run of mod_dc at
+typical and 0.1 FS of 20:02 UTC, ngspice's rusage counted about 143 accepted
+and 26 rejected time points per half-period and 673 Newton iterations (906
+in the 15:24 UTC CI run with gear, the configuration's method for the block
+benches), and device evaluation took about 90 % of the time. testmode costs about
 what mod_dc costs per half-period, because it sets xtrtol=7 (ngspice had
 lowered trtol to 1 for the co-simulated logic) and its reading is
 incremental.
