@@ -45,20 +45,24 @@ cs2p s2p 0 1p
 cs2n s2n 0 1p
 
 .save v(xint1.s1p) v(xint1.s1n) v(vcmx) v(x1p) v(x1n) v(vcmo)
-* KLU and reltol 1e-3, as in the whole-modulator benches: the 7 us ramp took 17 to 22 minutes
-* of one core at the default options, and 18 minutes with KLU and the step limit
+* KLU and reltol 1e-3, as in the whole-modulator benches: a 7 us run took 17 to 22 minutes of
+* one core at the default options
 .option klu reltol=1e-3
-.tran 25n 7u 0 0.25n
+.tran 25n 5u 0 0.25n
 
 .control
 run
-* common mode of the summing nodes and of the outputs over the last clock period
+rusage trantime traniter tranpoints accept rejected tranloadtime
+
+* Common mode of the summing nodes and of the outputs over the last clock period, 4 us after
+* the ramp. The summing nodes' error falls with a time constant of about 1.2 us and passes
+* 20 mV 2.8 us (slow) to 3.6 us (fast) after the ramp, so a later look would only be easier.
 let s1cm = (v(xint1.s1p) + v(xint1.s1n)) / 2
 let x1cm = (v(x1p) + v(x1n)) / 2
-meas tran s1cm_avg avg s1cm from=6.95u to=7u
-meas tran vcmx_avg avg v(vcmx) from=6.95u to=7u
-meas tran x1cm_avg avg x1cm from=6.95u to=7u
-meas tran vcmo_avg avg v(vcmo) from=6.95u to=7u
+meas tran s1cm_avg avg s1cm from=4.95u to=5u
+meas tran vcmx_avg avg v(vcmx) from=4.95u to=5u
+meas tran x1cm_avg avg x1cm from=4.95u to=5u
+meas tran vcmo_avg avg v(vcmo) from=4.95u to=5u
 let cm_error_mv = 1e3 * abs(s1cm_avg - vcmx_avg)
 let out_cm_error_mv = 1e3 * abs(x1cm_avg - vcmo_avg)
 echo "cm_error_mv = $&cm_error_mv"
