@@ -8,22 +8,12 @@ proc figure {name value} {
 }
 
 proc main {folder} {
-    global root
     set start [clock seconds]
 
     # whole modulator, the deck of benches/mod_dc.sp with the options of the deck benches
-    set file [open [file join $root benches mod_dc.sp] r]
-    set lines {}
-    foreach line [split [read $file] "\n"] {
-        if {[regexp {^\.include\s+(\S+)\s*$} $line -> path] && [file pathtype $path] eq "relative"} {
-            set line ".include [file join $root $path]"
-        }
-        lappend lines $line
-    }
-    close $file
+    lassign [model_params::read_bench mod_dc.sp] title body
     model_params::spiceinit $folder
-    model_params::write_deck $folder run [lindex $lines 0] \
-        ".option method=gear reltol=1e-4\n[join [lrange $lines 1 end] \n]"
+    model_params::write_deck $folder run $title ".option method=gear reltol=1e-4\n$body"
     set figures [model_params::run_deck $folder run]
     model_params::require $figures mod_dc {power_mw}
     lassign [mean_code::read_input [file join $folder input.txt]] vin vdd

@@ -111,6 +111,21 @@ test log-error {an ngspice error line fails} -body {
     model_params::parse_log deck "Error: measure  ts  when(WHEN) : out of interval\nx = 1\n"
 } -returnCodes error -match glob -result "*Error*"
 
+test bench-deck {a bench deck's title is apart, its relative includes absolute and its .end dropped} -body {
+    lassign [model_params::read_bench model_settle.sp] title body
+    list $title [regexp -line "^\\.include [file join $model_params::root spice integrator1.spice]\$" $body] \
+        [regexp -line {^\.end$} $body] [regexp -line {^\.endc$} $body]
+} -result {{model: integrator 1's residue at the sampling edge} 1 0 1}
+
+test bench-include-in-control {the servo's include inside .control is made absolute too} -body {
+    lassign [model_params::read_bench model_threshold.sp] title body
+    regexp -line "^\\.include [file join $model_params::root benches threshold_servo.inc]\$" $body
+} -result 1
+
+test bench-missing {a bench deck that is not there fails} -body {
+    model_params::read_bench model_none.sp
+} -returnCodes error -match glob -result "*model_none.sp*"
+
 test require-missing {a figure the deck did not print fails} -body {
     model_params::require {unit0_fc 90.5} dac {unit0_fc input_fc}
 } -returnCodes error -match glob -result "*no figure input_fc*"

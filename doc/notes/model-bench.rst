@@ -15,11 +15,16 @@ thermal noise and distortion apart.
 Block runs
 ----------
 
-The decks are written into the run folder with signoff's header and cells,
-so they get the corner's models, temperature, seed and the [spice] options,
-and integrator 1's array is the extracted one. A .spiceinit like signoff's
-own sits beside them. scripts/model_params.tcl holds the decks and turns
-their figures into the model's terms.
+The five block decks are plain ngspice decks in benches/ (model_ota.sp,
+model_dac.sp, model_noise.sp, model_settle.sp and model_threshold.sp). The
+bench copies each into the run folder with signoff's header and cells after
+its title line and its includes made absolute, so the decks get the corner's
+models, temperature, seed and the [spice] options, and integrator 1's array
+is the extracted one. A .spiceinit like signoff's own sits beside them. A deck
+can be run by hand the same way: put the two includes of a model run's folder
+(header.spice and cells.spice) under its title and run ngspice in the
+project's root. scripts/model_params.tcl parses the decks' output and turns
+it into the model's terms.
 
 .. list-table::
    :header-rows: 1
