@@ -63,8 +63,8 @@ order. Every testmode run read forced_code_misses = 0.
 
 In the same run all four planted faults were caught: the level shifter's narrow pull-down by late_phase_gap (-0.206 ns at slow), comparator 3 wired with comparator 2's threshold pair by the model's sndr (56.5 to 58.4 dB over the nine runs), Q2's window weight one low by logic_bench, and the short DAC unit of the drawn array by dac_unit_spread (signoff/dac_array.toml).
 
-The model bench runs five short block decks at the corner and mismatch
-sample, fills the correction table through the test mode's six-unit sweep on
+The model bench runs five short block decks (benches/model_*.sp) at the
+corner and mismatch sample, fills the correction table through the test mode's six-unit sweep on
 the model (closure within 0.086 % of a unit in every run), and
 converts a -3 dBFS tone at 330.2 kHz, whose HD3 falls at 990.6 kHz in the
 band. mod_dc runs the whole-modulator deck, then the same block decks and the
@@ -73,6 +73,13 @@ together. The design note on the model bench gives the block figures, the
 split into quantisation noise, thermal noise and distortion, and what the
 model leaves out. Its OTA noise is an estimate from .noise, because ngspice
 has no periodic noise analysis.
+
+Since that run the quantizer bench finds each threshold with the model's
+threshold servo in 15 or 16 strobes instead of a 5 mV sweep over 51, and it
+read 5.10 and 5.33 mV for effective_thresholds at typical and slow (signoff
+sim, schematic). The design note on the quantizer bench with a threshold
+servo compares the two and leaves open which common mode of OUT2 the figure
+should be taken at.
 
 The mean code of mod_dc moves in steps of about 0.032 % FS, the triangular
 window's resolution: at -0.7 FS it reads 0.1768 % FS at typical and slow and
