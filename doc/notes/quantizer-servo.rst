@@ -50,7 +50,9 @@ middle of the gap between the highest OUT2 read as 0 and the lowest read as
 wider than a servo step and 3 mV of landing error, has not been located. The
 deck then prints which one, leaves out its figures and threshold_error_mv,
 and ends ngspice with exit code 1, where the sweep used to report the end of
-its window as a bound.
+its window as a bound. With at most one strobe a comparator (a scratch edit
+of the deck, signoff sim at typical) every comparator went unlocated, and
+signoff reported the row as not measured, with ngspice's exit code 1.
 
 Jumps between thresholds
 ------------------------
@@ -135,27 +137,65 @@ other figures of the servo runs: out2_cm_kick_mv 46.7 and 20.1, vmid_kick_mv
 7.28 and 3.47, decision_ns 0.417 and 0.655 at typical and slow, against
 47.0 and 20.5, 7.38 and 3.49, and (typical) 0.436 of the sweep.
 
-The sweep read each threshold as the middle of two strobes 5 mV apart, so
-its figures carry up to 2.5 mV either way, and the servo's up to 2.5 mV
-more. Four thresholds differ by more than that, and we read them as the
-common-mode history of each run rather than as the method:
+Both methods give a threshold as the middle of a bracket 3 to 5 mV wide, so
+two figures for the same comparator can lie up to about 5 mV apart while the
+decisions agree. We compared the decisions themselves: the sweep deck was run
+again with a line per strobe (scratch copy, typical), and its brackets set
+against the servo's:
 
-- comp2 at typical read 0 at -49.10 mV in the servo run and 1 at -49.86 mV in
-  the sweep. The sweep took comp2 first, with OUT2's common mode 6 mV below
-  0.6 V, and the servo took it ninth. The same sweep deck, with only CMC
-  started from its own level 13 ns into the run (OUT2's common mode then
-  within 3.4 mV above 0.6 V), read 0 at -49.89 and 1 at -45.04 mV for comp2,
-  which brackets the servo's -46.64 mV, and moved comp1 and comp4 by one
-  5 mV step as well (-148.97 and 147.50 mV, scratch runs).
-- comp0 and comp5 at typical lie 4.2 and 3.8 mV further out than the sweep's.
-  The servo takes them at strobes 1 to 3 and 13 to 15, with OUT2's common
-  mode 7 to 9 mV below VMID, and the design note on OUT2's common mode at the
-  start of a run gives up to 2 mV of outer threshold per millivolt.
-- comp3 at both corners and comp2 at slow differ by 3.4 to 6.3 mV in the
-  same direction as comp2 at typical.
+.. list-table::
+   :header-rows: 1
 
-VMID itself rises by about 4.5 mV over the first 15 strobes of both corners,
-so OUT2's common mode falls from 7 to 9 mV below VMID at typical while it
-comes closer to 0.6 V. Which common mode the running loop holds at the strobe
-has not been measured, and the row's figure depends on it by several
-millivolts, so this stays open.
+   * - Comparator
+     - Sweep, last 0 and first 1 (mV)
+     - Servo, last 0 and first 1 (mV)
+     - Common mode below VMID, sweep / servo (mV)
+   * - comp0
+     - -253.29, -248.41
+     - -256.68, -253.45
+     - 6.1 / 8.6
+   * - comp1
+     - -156.27, -151.40
+     - -156.69, -153.51
+     - 6.7 / 9.2
+   * - comp2
+     - -54.73, -49.86
+     - -49.10, -44.19
+     - 10.0 / 8.9
+   * - comp3
+     - 47.50, 52.38
+     - 50.98, 55.73
+     - 8.4 / 8.6
+   * - comp4
+     - 149.96, 154.83
+     - 151.03, 155.85
+     - 7.2 / 8.4
+   * - comp5
+     - 247.29, 252.17
+     - 251.07, 255.94
+     - 6.3 / 8.2
+
+Four brackets overlap. Comp0 read 1 at -253.45 mV in the servo run and 0 at
+-253.29 mV in the sweep, and comp2 read 0 at -49.10 mV in the servo run and 1
+at -49.86 mV in the sweep, so the two runs disagree by at most 0.16 and
+0.76 mV. The common mode is that of the strobe where each decision flips.
+
+At slow (same comparison) five brackets overlap. Comp2 read 0 at -48.46 mV in
+the servo run and 1 at -50.07 mV in the sweep, 1.61 mV apart, with OUT2's
+common mode 4.8 to 5.2 mV below VMID in both runs. The servo reaches comp2
+with a 108 mV jump, and the comparators' gate networks (13 kohm and 200 fF,
+about 3.5 ns) would still lag such a jump by about 0.5 mV at the strobe, in
+the direction seen. That is an estimate, and no run has tested it.
+The servo takes the outer thresholds about 2 mV further below VMID than the
+sweep, which took them last, and the design note on OUT2's common mode at
+the start of a run gives up to 2 mV of outer threshold per millivolt, which
+fits comp0's small disagreement.
+
+VMID itself rises by about 4.3 mV over the first ten strobes in both
+benches, so OUT2's common mode sits 6 to 10 mV below VMID during both runs
+while it comes closer to 0.6 V. The same sweep deck with CMC started from its
+own level 13 ns into the run (OUT2's common mode then 1.2 mV below to 3.4 mV
+above 0.6 V) moved comp1, comp2 and comp4 by one 5 mV step each (-148.97,
+-47.46 and 147.50 mV, scratch run at typical). Which common mode the running
+loop holds at the strobe has not been measured, and the row's figure
+depends on it by several millivolts, so that question stays open.
