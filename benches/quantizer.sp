@@ -81,7 +81,7 @@ cq25 q25 0 5f
 * common mode sits off VMID moves the outer thresholds by up to two, so a guessed CMC such as
 * 0.36 V spoils the whole run. The servo goes up in 100 mV jumps, because after a 400 or 500 mV
 * jump OUT2 crept on by up to 8 mV over the next strobes and the outer thresholds moved outwards
-* by up to 9 mV.
+* by up to 10 mV at slow.
 .param out2_start=-0.25
 .ic v(x1p)={0.54 * vdd} v(x1n)={0.54 * vdd}
 .ic v(out2p)={0.6 + out2_start / 2} v(out2n)={0.6 - out2_start / 2}

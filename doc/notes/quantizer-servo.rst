@@ -67,7 +67,7 @@ thresholds came out at -258.6 and 259.1 mV, against -249.0 and 254.1 mV with
 those below.
 
 With ideal 50 fF capacitors for the drive, OUT2 moved by 0.158 of the drive
-at typical and 0.146 at slow, because the MIM Cint2 moves with the corner and
+at typical and 0.146 at slow, because the MIM Cint2 moves with the corner (cap_wcs at slow) and
 the ideal capacitors do not. With MIM on both sides the first strobe at each
 new threshold lands within 1.1 mV of the design value at typical and 1.8 mV
 at slow.
