@@ -20,8 +20,9 @@ model_dac.sp, model_noise.sp, model_settle.sp and model_threshold.sp). The
 bench copies each into the run folder with signoff's header and cells after
 its title line and its includes made absolute, so the decks get the corner's
 models, temperature, seed and the [spice] options, and integrator 1's array
-is the extracted one. A .spiceinit like signoff's own sits beside them. scripts/model_params.tcl parses the decks' output and
-turns it into the model's terms.
+is the extracted one. A .spiceinit like signoff's own sits beside them.
+scripts/model_params.tcl parses the decks' output and turns it into the
+model's terms.
 
 .. list-table::
    :header-rows: 1
@@ -90,15 +91,14 @@ reading, the same for every unit. Rerun alone, fast sample 3 read 81.41 to
 Thresholds in half the quantizer bench's strobes
 ------------------------------------------------
 
-The quantizer bench used to let OUT2 climb through each design threshold in
-5 mV steps, 52 half-periods and about 7 minutes at typical. It now uses the
-same servo (design note on the quantizer bench with a threshold servo). The
-threshold run keeps OTA2 with its CMFB in integrator 2's feedback driving the
+The quantizer bench lets OUT2 climb through each design threshold in 5 mV
+steps, 52 half-periods and about 7 minutes at typical (a servo there read
+its outer thresholds through OUT2's start error, design note on the quantizer
+bench with a threshold servo). The threshold run keeps OTA2 with its CMFB in integrator 2's feedback driving the
 ladder and all six comparators at clkgen's strobe, with the level shifters
-and the bias cell. It leaves sampler2 and integrator 2's DAC out and moves OUT2 through
-the transfer's 750 fF on each summing node from a bench source instead. That
-source is a servo, whose control lines benches/threshold_servo.inc holds
-for both decks. After each strobe the deck's control script stops the
+and the bias cell. It leaves sampler2 and integrator 2's DAC out and moves
+OUT2 through the transfer's 750 fF on each summing node from a bench source instead. That
+source is a servo, whose control lines sit in benches/threshold_servo.inc. After each strobe the deck's control script stops the
 transient, reads the comparator under test and OUT2 just before the strobe,
 and moves OUT2 by 12 mV towards its threshold, or to the middle of the
 bracket once the decision has flipped, and then resumes. Each comparator

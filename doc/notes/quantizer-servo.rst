@@ -1,82 +1,34 @@
 Quantizer bench with a threshold servo
 ======================================
 
-The quantizer bench (benches/quantizer.sp, row effective_thresholds) runs
-integrator 2 as the modulator has it (OTA2, its CMFB, sampler2, dacphase,
-dac_array2 and intreset) with the bias cell, clkgen and the level shifters,
-and drives the ladder and all six comparators at clkgen's strobe. X1 is held
-at VCMO and the DAC code at zero (three units up). A bench source moves OUT2
-through 50 fF of MIM on each of integrator 2's summing nodes, which the deck
-names as inner nodes of xint2, so no cell is copied into the bench.
+The quantizer bench (benches/quantizer.sp, row effective_thresholds) sweeps
+OUT2 through each design threshold in 5 mV steps over 51 half-periods, with
+the outer thresholds last. We tried to cut it to about a third of the strobes
+with the servo of the model's threshold run, and withdrew it because its
+figure then depended on how far OUT2's common mode had settled from the
+bench's start.
 
-That source is the same servo as in the model's threshold run. Its control
-lines sit in benches/threshold_servo.inc, which both decks include inside
-their .control section, and each deck sets its own values:
+What was tried
+--------------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Setting
-     - model_threshold.sp
-     - quantizer.sp
-   * - order of the comparators
-     - 0 to 5
-     - 0 to 5
-   * - step
-     - 12 mV
-     - 3 mV
-   * - bracket at which a comparator is done
-     - 8 mV
-     - 5 mV
-   * - strobes a comparator, at most
-     - 12 (reach 132 mV)
-     - 18 (reach 51 mV)
-   * - OUT2 per volt of drive
-     - 2.5 (750 fF into Cint2)
-     - 0.1575 (read at typical)
-   * - OUT2 lost a half-period
-     - 0
-     - 0.47 % (through sampler2)
-
-After each strobe the transient stops, the servo reads the comparator under
+Integrator 2 ran as the modulator has it (OTA2, its CMFB, sampler2, dacphase,
+dac_array2 and intreset), with X1 held at VCMO and the DAC code at zero. A
+bench source moved OUT2 through 50 fF of MIM on each of integrator 2's summing
+nodes. The servo's control lines are those of benches/threshold_servo.inc,
+which the model's threshold deck (benches/model_threshold.sp) still includes:
+after each strobe the transient stops, the servo reads the comparator under
 test and OUT2 0.1 ns before the strobe, and moves OUT2 by a step towards the
 threshold, or to the middle of the bracket once the decision has flipped. The
-settings live in ngspice's constants plot, because the transient opens a
-plot of its own in which vectors of the earlier plots are not found.
-
-Each threshold is then read as before, over all strobes but the first: the
-middle of the gap between the highest OUT2 read as 0 and the lowest read as
-1. A comparator that read the same value at every strobe, or whose gap is
-wider than a servo step and 3 mV of landing error, has not been located. The
-deck then prints which one, leaves out its figures and threshold_error_mv,
-and ends ngspice with exit code 1, where the sweep used to report the end of
-its window as a bound. With at most one strobe a comparator (a scratch edit
-of the deck, signoff sim at typical) every comparator went unlocated, and
-signoff reported the row as not measured, with ngspice's exit code 1.
-
-Jumps between thresholds
-------------------------
-
-The servo goes from comparator 0 up, so OUT2 jumps by about 100 mV from one
-threshold to the next. A first version took the inner thresholds first, as
-the sweep did, and jumped by up to 510 mV to reach the outer ones. OUT2 then
-crept on by up to 8 mV over the next two strobes, and at slow the outer
-thresholds came out at -258.6 and 259.1 mV, against -249.0 and 254.1 mV with
-100 mV jumps (signoff sim). That version also started CMC from its own level
-13 ns into the run, and at typical its six thresholds came within 2.2 mV of
-those below.
-
-With ideal 50 fF capacitors for the drive, OUT2 moved by 0.158 of the drive
-at typical and 0.146 at slow, because the MIM Cint2 moves with the corner (cap_wcs at slow) and
-the ideal capacitors do not. With MIM on both sides the first strobe at each
-new threshold lands within 1.1 mV of the design value at typical and 1.8 mV
-at slow.
+bench used 3 mV steps, a 5 mV bracket and at most 18 strobes a comparator, and
+took the comparators from 0 up, so that OUT2 jumped by about 100 mV between
+thresholds. Taking the inner thresholds first needed jumps of up to 510 mV,
+after which OUT2 crept on by up to 8 mV and the outer thresholds came out
+about 10 mV wider at slow.
 
 Results
 -------
 
-signoff sim of the quantizer bench, schematic, without mismatch, 22 December
-2026, one thread each and two runs at a time. Thresholds in mV:
+signoff sim, schematic, no mismatch, 22 December 2026. Thresholds in mV:
 
 .. list-table::
    :header-rows: 1
@@ -131,71 +83,39 @@ signoff sim of the quantizer bench, schematic, without mismatch, 22 December
      - 5.33
      - 15
      - 69 s
+   * - fast, servo
+     - -260.40
+     - -156.06
+     - -49.73
+     - 50.31
+     - 153.10
+     - 255.65
+     - 10.40
+     - 20
+     - not timed
 
-CPU time is the user time of the whole signoff sim run (/usr/bin/time). The
-other figures of the servo runs: out2_cm_kick_mv 46.7 and 20.1, vmid_kick_mv
-7.28 and 3.47, decision_ns 0.417 and 0.655 at typical and slow, against
-47.0 and 20.5, 7.38 and 3.49, and (typical) 0.436 of the sweep.
+CPU time is the user time of the whole signoff sim run (/usr/bin/time). At
+typical and slow the decisions of the two benches agree within 0.76 and
+1.61 mV where their brackets overlap. The printed figures differ by more,
+because each is the middle of a bracket 3 to 5 mV wide.
 
-Both methods give a threshold as the middle of a bracket 3 to 5 mV wide, so
-two figures for the same comparator can lie up to about 5 mV apart while the
-decisions agree. We compared the decisions themselves: the sweep deck was run
-again with a line per strobe (scratch copy, typical), and its brackets set
-against the servo's:
+At fast the servo read comparator 0 at -260.4 mV, which misses the row's
+10 mV. It located comparator 0 over strobes 0 to 5, while OUT2's common mode
+sat 14 to 18 mV below 0.6 V and VMID rose from 0.600 to 0.605 V. With up to
+2 mV of outer threshold per millivolt of common-mode difference, that
+accounts for the miss. The sweep takes the outer thresholds over strobes 26
+to 48, when OUT2's common mode has come within a few millivolts, and read
+5.0 mV at fast in the clean-clone CI run of 22:18 UTC.
 
-.. list-table::
-   :header-rows: 1
+Cause and fix
+-------------
 
-   * - Comparator
-     - Sweep, last 0 and first 1 (mV)
-     - Servo, last 0 and first 1 (mV)
-     - Common mode below VMID, sweep / servo (mV)
-   * - comp0
-     - -253.29, -248.41
-     - -256.68, -253.45
-     - 6.1 / 8.6
-   * - comp1
-     - -156.27, -151.40
-     - -156.69, -153.51
-     - 6.7 / 9.2
-   * - comp2
-     - -54.73, -49.86
-     - -49.10, -44.19
-     - 10.0 / 8.9
-   * - comp3
-     - 47.50, 52.38
-     - 50.98, 55.73
-     - 8.4 / 8.6
-   * - comp4
-     - 149.96, 154.83
-     - 151.03, 155.85
-     - 7.2 / 8.4
-   * - comp5
-     - 247.29, 252.17
-     - 251.07, 255.94
-     - 6.3 / 8.2
-
-Four brackets overlap. Comp0 read 1 at -253.45 mV in the servo run and 0 at
--253.29 mV in the sweep, and comp2 read 0 at -49.10 mV in the servo run and 1
-at -49.86 mV in the sweep, so the two runs disagree by at most 0.16 and
-0.76 mV. The common mode is that of the strobe where each decision flips.
-
-At slow (same comparison) five brackets overlap. Comp2 read 0 at -48.46 mV in
-the servo run and 1 at -50.07 mV in the sweep, 1.61 mV apart, with OUT2's
-common mode 4.8 to 5.2 mV below VMID in both runs. The servo reaches comp2
-with a 108 mV jump, and the comparators' gate networks (13 kohm and 200 fF,
-about 3.5 ns) would still lag such a jump by about 0.5 mV at the strobe, in
-the direction seen. That is an estimate, and no run has tested it.
-The servo takes the outer thresholds about 2 mV further below VMID than the
-sweep, which took them last, and the design note on OUT2's common mode at
-the start of a run gives up to 2 mV of outer threshold per millivolt, which
-fits comp0's small disagreement.
-
-VMID itself rises by about 4.3 mV over the first ten strobes in both
-benches, so OUT2's common mode sits 6 to 10 mV below VMID during both runs
-while it comes closer to 0.6 V. The same sweep deck with CMC started from its
-own level 13 ns into the run (OUT2's common mode then 1.2 mV below to 3.4 mV
-above 0.6 V) moved comp1, comp2 and comp4 by one 5 mV step each (-148.97,
--47.46 and 147.50 mV, scratch run at typical). Which common mode the running
-loop holds at the strobe has not been measured, and the row's figure
-depends on it by several millivolts, so that question stays open.
+OTA2's CMFB heals about 6 % of a common-mode error a half-period, so a bench
+that reads the outer thresholds within the first ten strobes reads them
+through the start error. The figure then depends on the bench's start and
+not only on the quantizer. The quantizer bench keeps its 5 mV sweep with the
+outer thresholds last until the CMFB settles from any start within a few
+half-periods. The servo bench can return then, and its cost (about 70 s of
+one core against 163 s) is the saving. The model's threshold run keeps the
+servo, with the same start error at its first comparators, which the open
+item outer_thresholds records.

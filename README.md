@@ -74,13 +74,6 @@ split into quantisation noise, thermal noise and distortion, and what the
 model leaves out. Its OTA noise is an estimate from .noise, because ngspice
 has no periodic noise analysis.
 
-Since that run the quantizer bench finds each threshold with the model's
-threshold servo in 15 or 16 strobes instead of a 5 mV sweep over 51, and it
-read 5.10 and 5.33 mV for effective_thresholds at typical and slow (signoff
-sim, schematic). The design note on the quantizer bench with a threshold
-servo compares the two and leaves open which common mode of OUT2 the figure
-should be taken at.
-
 The mean code of mod_dc moves in steps of about 0.032 % FS, the triangular
 window's resolution: at -0.7 FS it reads 0.1768 % FS at typical and slow and
 0.2083 % FS at fast, and the trapezoidal rule moved the typical 0.1 FS point
