@@ -3,6 +3,8 @@
 
 module model_tb;
 
+    import dsadc_regs::*;
+
     logic        clk = 0;
     logic        rst_n = 0;
     logic        bus_sel = 0;
@@ -19,15 +21,6 @@ module model_tb;
 
     dsadc_model model (.*);
     dsadc_ctrl ctrl (.*);
-
-    localparam logic [3:0] ADDR_CTRL    = 4'h0;
-    localparam logic [3:0] ADDR_CMD     = 4'h1;
-    localparam logic [3:0] ADDR_STATUS  = 4'h2;
-    localparam logic [3:0] ADDR_READING = 4'h3;
-    localparam logic [3:0] ADDR_ERROR_SEL = 4'h4;
-    localparam logic [3:0] ADDR_ERROR   = 4'h5;
-    localparam logic [3:0] ADDR_CLOSURE = 4'h6;
-    localparam logic [3:0] ADDR_TABLE   = 4'h8;
 
     // incremental reading: 96 * 97 / 2 weights per unit of charge difference
     localparam real READING_SCALE = 4656.0;

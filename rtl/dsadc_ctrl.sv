@@ -9,7 +9,9 @@
 // unit against its neighbour into six unit-error registers, whose sum is the
 // closure check.
 
-module dsadc_ctrl (
+module dsadc_ctrl
+    import dsadc_regs::*;
+(
     input  logic        clk,
     input  logic        rst_n,
 
@@ -30,15 +32,6 @@ module dsadc_ctrl (
     output logic [15:0] dout1,
     output logic [15:0] dout2
 );
-
-    localparam logic [3:0] ADDR_CTRL      = 4'h0;
-    localparam logic [3:0] ADDR_CMD       = 4'h1;
-    localparam logic [3:0] ADDR_STATUS    = 4'h2;
-    localparam logic [3:0] ADDR_READING   = 4'h3;
-    localparam logic [3:0] ADDR_ERROR_SEL = 4'h4;
-    localparam logic [3:0] ADDR_ERROR     = 4'h5;
-    localparam logic [3:0] ADDR_CLOSURE   = 4'h6;
-    localparam logic [3:0] ADDR_TABLE     = 4'h8;
 
     // Forcing and reset start on one edge; the reset holds both integrators at zero for
     // two clocks and the third releases it. 96 weighted half-periods a state; the window

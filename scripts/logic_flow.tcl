@@ -75,7 +75,7 @@ close $fastroute
 set config [open $work/config.mk w]
 puts $config "export DESIGN_NAME = dsadc_ctrl
 export PLATFORM = ihp-sg13g2
-export VERILOG_FILES = $root/rtl/dsadc_ctrl.sv
+export VERILOG_FILES = $root/rtl/dsadc_regs.sv $root/rtl/dsadc_ctrl.sv
 export SDC_FILE = $root/flow/dsadc_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 export ABC_AREA = 1

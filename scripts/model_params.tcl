@@ -829,8 +829,9 @@ proc model_params::compile {folder} {
     variable root
     set image [file join $folder model_tb.vvp]
     if {![file exists $image]} {
-        exec iverilog -g2012 -o $image [file join $root benches model_tb.sv] \
-            [file join $root model dsadc_model.sv] [file join $root rtl dsadc_ctrl.sv]
+        exec iverilog -g2012 -o $image [file join $root rtl dsadc_regs.sv] \
+            [file join $root benches model_tb.sv] [file join $root model dsadc_model.sv] \
+            [file join $root rtl dsadc_ctrl.sv]
     }
     return $image
 }

@@ -3,6 +3,8 @@
 
 module tb_dsadc_ctrl;
 
+    import dsadc_regs::*;
+
     localparam int DRAWS = 100;
     localparam int UNHELD_DRAWS = 10;
     localparam int WINDOW = 96;
@@ -12,15 +14,6 @@ module tb_dsadc_ctrl;
     // circuit. The closure sums six readings, so its bound grows with the root of six.
     localparam real READING_BOUND = 0.001;
     localparam real CLOSURE_BOUND = 0.001 * 2.449;
-
-    localparam logic [3:0] ADDR_CTRL      = 4'h0;
-    localparam logic [3:0] ADDR_CMD       = 4'h1;
-    localparam logic [3:0] ADDR_STATUS    = 4'h2;
-    localparam logic [3:0] ADDR_READING   = 4'h3;
-    localparam logic [3:0] ADDR_ERROR_SEL = 4'h4;
-    localparam logic [3:0] ADDR_ERROR     = 4'h5;
-    localparam logic [3:0] ADDR_CLOSURE   = 4'h6;
-    localparam logic [3:0] ADDR_TABLE     = 4'h8;
 
     logic        clk = 0;
     logic        rst_n = 1;

@@ -15,11 +15,12 @@ module tb_lockstep;
 
     always #25 clk = ~clk;
 
-    // tester pairs: the bench's own unit 2 against 3, and the wrap from unit 5 to 0
-    testmode_tester     #(.UNIT(2), .REF(3)) tester_new  (.din({clk, rst_n, q1, q2}), .dout(dout_new[0]));
-    testmode_tester_old #(.UNIT(2), .REF(3)) tester_old  (.din({clk, rst_n, q1, q2}), .dout(dout_old[0]));
-    testmode_tester     #(.UNIT(5), .REF(0)) wrap_new    (.din({clk, rst_n, q1, q2}), .dout(dout_new[1]));
-    testmode_tester_old #(.UNIT(5), .REF(0)) wrap_old    (.din({clk, rst_n, q1, q2}), .dout(dout_old[1]));
+    // Tester pairs: unit 2 against 3, and the wrap from unit 5 to 0. HOLD stays clear,
+    // because the old register map has no HOLD bit and would ignore it.
+    testmode_tester     #(.UNIT(2), .REF(3), .HOLD(1'b0)) tester_new (.din({clk, rst_n, q1, q2}), .dout(dout_new[0]));
+    testmode_tester_old #(.UNIT(2), .REF(3), .HOLD(1'b0)) tester_old (.din({clk, rst_n, q1, q2}), .dout(dout_old[0]));
+    testmode_tester     #(.UNIT(5), .REF(0), .HOLD(1'b0)) wrap_new   (.din({clk, rst_n, q1, q2}), .dout(dout_new[1]));
+    testmode_tester_old #(.UNIT(5), .REF(0), .HOLD(1'b0)) wrap_old   (.din({clk, rst_n, q1, q2}), .dout(dout_old[1]));
 
     int mismatches = 0;
     int checks = 0;

@@ -4,6 +4,8 @@
 
 module tb_testmode;
 
+    import dsadc_regs::*;
+
     localparam int DRAWS = 200;
 
     logic        clk = 0;
@@ -53,10 +55,10 @@ module tb_testmode;
             end
             model.offset_fs = $dist_uniform(seed, -1000, 1000) / 1.0e5;
 
-            write_register(4'h0, 16'({3'd3, 3'd2, 1'b0, 1'b1}));
-            write_register(4'h1, 16'd1);
-            do read_register(4'h2, status); while (!status[1]);
-            read_register(4'h3, value);
+            write_register(ADDR_CTRL, 16'({3'd3, 3'd2, 1'b0, 1'b1}));
+            write_register(ADDR_CMD, 16'd1);
+            do read_register(ADDR_STATUS, status); while (!status[1]);
+            read_register(ADDR_READING, value);
 
             reading = $itor($signed(value)) / 4656.0;
             miss = reading - (error[2] - error[3]);
