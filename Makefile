@@ -44,14 +44,22 @@ build/layout/dac_array.spice: build/xschem/dac_array.spice
 
 # logic inside ngspice: d_cosim runs the compiled Icarus image
 LOGIC := build/logic/testmode_tester.vvp
+RTL := rtl/dsadc_regs.sv rtl/dsadc_ctrl.sv
 
 .PHONY: logic logic-sim unit-tests signoff test convert
 
 logic: $(LOGIC)
 
-$(LOGIC): rtl/dsadc_ctrl.sv benches/testmode_tester.sv
+$(LOGIC): $(RTL) benches/testmode_tester.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ benches/testmode_tester.sv rtl/dsadc_ctrl.sv
+	iverilog -g2012 -o $@ $(RTL) benches/testmode_tester.sv
+
+# the same tester running the six-unit sweep, for make testmode-sweep
+SWEEP_LOGIC := build/logic/testmode_sweep.vvp
+
+$(SWEEP_LOGIC): $(RTL) benches/testmode_tester.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -P testmode_tester.SWEEP=1 -o $@ $(RTL) benches/testmode_tester.sv
 
 unit-tests:
 	tclsh tests/all.tcl
@@ -88,7 +96,7 @@ convert: netlists logic layout
 
 logic-bench:
 	@out=$${SIGNOFF_DIR:-build/logic}; mkdir -p $$out; \
-	iverilog -g2012 -o $$out/tb_dsadc_ctrl.vvp tb/tb_dsadc_ctrl.sv model/dsadc_model.sv rtl/dsadc_ctrl.sv || exit 1; \
+	iverilog -g2012 -o $$out/tb_dsadc_ctrl.vvp $(RTL) tb/tb_dsadc_ctrl.sv model/dsadc_model.sv || exit 1; \
 	vvp -n $$out/tb_dsadc_ctrl.vvp > $$out/tb_dsadc_ctrl.log; status=$$?; cat $$out/tb_dsadc_ctrl.log; \
 	test $$status -eq 0 && grep -q '^failures = ' $$out/tb_dsadc_ctrl.log && grep -q '^unknown_outputs = ' $$out/tb_dsadc_ctrl.log
 
@@ -100,7 +108,7 @@ logic-lockstep:
 	git show $(LOCKSTEP_BASE):rtl/dsadc_ctrl.sv | sed 's/^module dsadc_ctrl /module dsadc_ctrl_old /' > build/lockstep/dsadc_ctrl_old.sv
 	sed 's/^module testmode_tester /module testmode_tester_old /; s/^    dsadc_ctrl ctrl /    dsadc_ctrl_old ctrl /' \
 	  benches/testmode_tester.sv > build/lockstep/testmode_tester_old.sv
-	iverilog -g2012 -o build/lockstep/tb_lockstep.vvp tb/tb_lockstep.sv benches/testmode_tester.sv rtl/dsadc_ctrl.sv \
+	iverilog -g2012 -o build/lockstep/tb_lockstep.vvp $(RTL) tb/tb_lockstep.sv benches/testmode_tester.sv \
 	  build/lockstep/testmode_tester_old.sv build/lockstep/dsadc_ctrl_old.sv
 	vvp -n build/lockstep/tb_lockstep.vvp
 
@@ -111,7 +119,7 @@ logic-flow:
 # test-mode readings of the logic around the model, many draws
 logic-sim:
 	@mkdir -p build/logic
-	iverilog -g2012 -o build/logic/tb_testmode.vvp tb/tb_testmode.sv model/dsadc_model.sv rtl/dsadc_ctrl.sv
+	iverilog -g2012 -o build/logic/tb_testmode.vvp $(RTL) tb/tb_testmode.sv model/dsadc_model.sv
 	vvp -n build/logic/tb_testmode.vvp
 
 # Records outside CI, failures kept: mod_dc at 0.8 FS in three mismatch samples, and at
@@ -121,6 +129,13 @@ dc-records: netlists logic
 	@mkdir -p build/records
 	-signoff sim records/dc_records.toml mod_dc --corner typical --at vin_fs=0.8 -j 4 --out build/records/mismatch 2>&1 | tee build/records/mismatch.log
 	-signoff sim $(CONFIG) mod_dc --corner slow --at vin_fs=0.95,-0.95 -j 2 --out build/records/edge 2>&1 | tee build/records/edge.log
+
+# One six-unit sweep with HOLD set on transistors at typical, outside CI, failures kept; about
+# 90 minutes of one core (records/testmode_sweep.toml)
+.PHONY: testmode-sweep
+testmode-sweep: netlists logic layout $(SWEEP_LOGIC)
+	@mkdir -p build/records
+	-signoff sim records/testmode_sweep.toml testmode_sweep --corner typical --samples 0 --out build/records/sweep 2>&1 | tee build/records/sweep.log
 
 # picture of the drawn array for its design note
 .PHONY: layout-picture

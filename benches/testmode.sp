@@ -1,4 +1,4 @@
-testmode: one test-mode reading of unit 2 against unit 3 and the charge those units move
+testmode: one test-mode reading of unit 4 against unit 5 with HOLD set and the charge those units move
 .include spice/integrator1.spice
 .include spice/integrator2.spice
 .include spice/quantizer.spice
@@ -34,19 +34,20 @@ adac [dts dtrst dfe5 dfe4 dfe3 dfe2 dfe1 dfe0 dfv5 dfv4 dfv3 dfv2 dfv1 dfv0 ddon
 .model tovolts dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 
 * Channel current of the pair's virtual-ground switches, for the charge bench. Integrator 1's
-* array is simulated from its extraction, where Magic numbers the devices and puts the
-* summing node on the drain: x66, x39, x87 and x191 are unit 2's XMSAP2, XMSBP2, XMSAN2 and
-* XMSBN2, and x65, x14, x164 and x190 unit 3's. A changed layout renumbers them, and the run
-* then stops on the missing vectors.
-.save @n.xdut.xint1.xdac.x66.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x66.nsg13_lv_nmos[sdint]
-.save @n.xdut.xint1.xdac.x39.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x39.nsg13_lv_nmos[sdint]
-.save @n.xdut.xint1.xdac.x87.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x87.nsg13_lv_nmos[sdint]
-.save @n.xdut.xint1.xdac.x191.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x191.nsg13_lv_nmos[sdint]
-.save @n.xdut.xint1.xdac.x65.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x65.nsg13_lv_nmos[sdint]
-.save @n.xdut.xint1.xdac.x14.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x14.nsg13_lv_nmos[sdint]
-.save @n.xdut.xint1.xdac.x164.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x164.nsg13_lv_nmos[sdint]
-.save @n.xdut.xint1.xdac.x190.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x190.nsg13_lv_nmos[sdint]
-.save v(xdut.d2) v(xdut.d3) v(fe2) v(fe3) v(fv2) v(fv3)
+* array is simulated from its extraction, where Magic numbers the devices and puts S1P or S1N
+* on the drain. The extracted netlist connects x64, x13, x163 and x189 as unit 4's XMSAP4,
+* XMSBP4, XMSAN4 and XMSBN4 (A4_SUM to S1P on P1E, B4_SUM to S1P on P2E, A4_SUM to S1N on P2E,
+* B4_SUM to S1N on P1E), and x123, x12, x162 and x188 likewise as unit 5's. A changed layout
+* renumbers them, and the run then stops on the missing vectors.
+.save @n.xdut.xint1.xdac.x64.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x64.nsg13_lv_nmos[sdint]
+.save @n.xdut.xint1.xdac.x13.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x13.nsg13_lv_nmos[sdint]
+.save @n.xdut.xint1.xdac.x163.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x163.nsg13_lv_nmos[sdint]
+.save @n.xdut.xint1.xdac.x189.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x189.nsg13_lv_nmos[sdint]
+.save @n.xdut.xint1.xdac.x123.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x123.nsg13_lv_nmos[sdint]
+.save @n.xdut.xint1.xdac.x12.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x12.nsg13_lv_nmos[sdint]
+.save @n.xdut.xint1.xdac.x162.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x162.nsg13_lv_nmos[sdint]
+.save @n.xdut.xint1.xdac.x188.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac.x188.nsg13_lv_nmos[sdint]
+.save v(xdut.d4) v(xdut.d5) v(fe4) v(fe5) v(fv4) v(fv5)
 .save v(trst) v(done) v(r15) v(r14) v(r13) v(r12) v(r11) v(r10) v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0)
 
 .tran 25n 6.2u 0 0.25n
@@ -67,21 +68,21 @@ meas tran release2 when v(trst)=$&half fall=2
 let end1 = release1 + 2.4e-6
 let end2 = release2 + 2.4e-6
 * each switch's drain current flows from its summing node into plate b
-let i_unit2 = 0 - @n.xdut.xint1.xdac.x66.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x66.nsg13_lv_nmos[sdint]
-let i_unit2 = i_unit2 - @n.xdut.xint1.xdac.x39.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x39.nsg13_lv_nmos[sdint]
-let i_unit2 = i_unit2 + @n.xdut.xint1.xdac.x87.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x87.nsg13_lv_nmos[sdint]
-let i_unit2 = i_unit2 + @n.xdut.xint1.xdac.x191.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x191.nsg13_lv_nmos[sdint]
-let i_unit3 = 0 - @n.xdut.xint1.xdac.x65.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x65.nsg13_lv_nmos[sdint]
-let i_unit3 = i_unit3 - @n.xdut.xint1.xdac.x14.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x14.nsg13_lv_nmos[sdint]
-let i_unit3 = i_unit3 + @n.xdut.xint1.xdac.x164.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x164.nsg13_lv_nmos[sdint]
-let i_unit3 = i_unit3 + @n.xdut.xint1.xdac.x190.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x190.nsg13_lv_nmos[sdint]
-meas tran q_unit2_state1 integ i_unit2 from=$&release1 to=$&end1
-meas tran q_unit2_state2 integ i_unit2 from=$&release2 to=$&end2
-meas tran q_unit3_state1 integ i_unit3 from=$&release1 to=$&end1
-meas tran q_unit3_state2 integ i_unit3 from=$&release2 to=$&end2
-let q_unit2 = q_unit2_state1 - q_unit2_state2
-let q_unit3 = q_unit3_state1 - q_unit3_state2
-echo "$&q_unit2 $&q_unit3" > charge.txt
+let i_unit4 = 0 - @n.xdut.xint1.xdac.x64.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x64.nsg13_lv_nmos[sdint]
+let i_unit4 = i_unit4 - @n.xdut.xint1.xdac.x13.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x13.nsg13_lv_nmos[sdint]
+let i_unit4 = i_unit4 + @n.xdut.xint1.xdac.x163.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x163.nsg13_lv_nmos[sdint]
+let i_unit4 = i_unit4 + @n.xdut.xint1.xdac.x189.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x189.nsg13_lv_nmos[sdint]
+let i_unit5 = 0 - @n.xdut.xint1.xdac.x123.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x123.nsg13_lv_nmos[sdint]
+let i_unit5 = i_unit5 - @n.xdut.xint1.xdac.x12.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x12.nsg13_lv_nmos[sdint]
+let i_unit5 = i_unit5 + @n.xdut.xint1.xdac.x162.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x162.nsg13_lv_nmos[sdint]
+let i_unit5 = i_unit5 + @n.xdut.xint1.xdac.x188.nsg13_lv_nmos[ids] * @n.xdut.xint1.xdac.x188.nsg13_lv_nmos[sdint]
+meas tran q_unit4_state1 integ i_unit4 from=$&release1 to=$&end1
+meas tran q_unit4_state2 integ i_unit4 from=$&release2 to=$&end2
+meas tran q_unit5_state1 integ i_unit5 from=$&release1 to=$&end1
+meas tran q_unit5_state2 integ i_unit5 from=$&release2 to=$&end2
+let q_unit4 = q_unit4_state1 - q_unit4_state2
+let q_unit5 = q_unit5_state1 - q_unit5_state2
+echo "$&q_unit4 $&q_unit5" > charge.txt
 
 meas tran done_v find v(done) at=6.19u
 meas tran r15_v find v(r15) at=6.19u
@@ -105,11 +106,11 @@ echo "$&r7_v $&r6_v $&r5_v $&r4_v $&r3_v $&r2_v $&r1_v $&r0_v" >> reading.txt
 
 * The forced units' codes, which all three DAC branches take, against the forcing at each
 * half-period's centre; a nonzero count means a branch follows its comparator
-linearize v(xdut.d2) v(xdut.d3) v(fe2) v(fe3) v(fv2) v(fv3)
-let miss2 = (v(fe2) gt vsup / 2) * ((v(xdut.d2) gt vsup / 2) ne (v(fv2) gt vsup / 2))
-let miss3 = (v(fe3) gt vsup / 2) * ((v(xdut.d3) gt vsup / 2) ne (v(fv3) gt vsup / 2))
-let forced_code_misses = (mean(miss2) + mean(miss3)) * length(miss2)
-let forced_half_periods = mean(v(fe2) gt vsup / 2) * length(miss2)
+linearize v(xdut.d4) v(xdut.d5) v(fe4) v(fe5) v(fv4) v(fv5)
+let miss4 = (v(fe4) gt vsup / 2) * ((v(xdut.d4) gt vsup / 2) ne (v(fv4) gt vsup / 2))
+let miss5 = (v(fe5) gt vsup / 2) * ((v(xdut.d5) gt vsup / 2) ne (v(fv5) gt vsup / 2))
+let forced_code_misses = (mean(miss4) + mean(miss5)) * length(miss4)
+let forced_half_periods = mean(v(fe4) gt vsup / 2) * length(miss4)
 echo "forced_code_misses = $&forced_code_misses"
 echo "forced_half_periods = $&forced_half_periods"
 .endc

@@ -1,12 +1,16 @@
 `timescale 1ns / 1ps
 // Test-mode bench around dsadc_ctrl inside ngspice (d_cosim with Icarus).
-// It plays the production tester: after reset it enters test mode, starts one
-// reading of unit UNIT against unit REF and leaves the result on its outputs.
+// It plays the production tester: after reset it enters test mode and either reads unit UNIT
+// against unit REF or, with SWEEP, runs the six-unit sweep and reads the registers back.
 // d_cosim maps the first node of each list to the vector's most significant bit.
 
-module testmode_tester #(
-    parameter int UNIT = 2,
-    parameter int REF  = 3
+module testmode_tester
+    import dsadc_regs::*;
+#(
+    parameter int UNIT  = 4,
+    parameter int REF   = 5,
+    parameter bit HOLD  = 1'b1,
+    parameter bit SWEEP = 1'b0
 ) (
     input  logic [13:0] din,
     output logic [30:0] dout
@@ -36,15 +40,23 @@ module testmode_tester #(
     // lets the bias and both CMFB loops settle from the bench's start before the reading.
     localparam int SETTLE_CLOCKS = 12;
 
-    logic [2:0] step;
-    logic [3:0] wait_count;
-    logic       done;
+    // After a sweep the six unit errors and CLOSURE come out one after another, each held
+    // on the outputs for four clocks from the edge that raises done.
+    localparam int WORDS = 7;
+
+    logic [2:0]  step;
+    logic [3:0]  wait_count;
+    logic [2:0]  word;
+    logic [1:0]  word_clock;
+    logic        done;
     logic [15:0] reading;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step       <= '0;
             wait_count <= '0;
+            word       <= '0;
+            word_clock <= '0;
             bus_sel    <= 1'b0;
             bus_we     <= 1'b0;
             bus_addr   <= '0;
@@ -56,8 +68,8 @@ module testmode_tester #(
                 3'd0: begin
                     bus_sel   <= 1'b1;
                     bus_we    <= 1'b1;
-                    bus_addr  <= 4'h0;
-                    bus_wdata <= 16'({3'(REF), 3'(UNIT), 1'b0, 1'b1});
+                    bus_addr  <= ADDR_CTRL;
+                    bus_wdata <= 16'({HOLD, 3'(REF), 3'(UNIT), 1'b0, 1'b1});
                     step      <= 3'd1;
                 end
                 3'd1: begin
@@ -68,25 +80,58 @@ module testmode_tester #(
                 end
                 3'd2: begin
                     bus_we    <= 1'b1;
-                    bus_addr  <= 4'h1;
-                    bus_wdata <= 16'd1;
+                    bus_addr  <= ADDR_CMD;
+                    bus_wdata <= SWEEP ? 16'd2 : 16'd1;
                     step      <= 3'd3;
                 end
                 3'd3: begin
                     bus_we    <= 1'b0;
-                    bus_addr  <= 4'h2;
+                    bus_addr  <= ADDR_STATUS;
                     step      <= 3'd4;
                 end
                 3'd4: begin
                     if (bus_rdata[1]) begin
-                        bus_addr <= 4'h3;
-                        step     <= 3'd5;
+                        if (SWEEP) begin
+                            bus_we    <= 1'b1;
+                            bus_addr  <= ADDR_ERROR_SEL;
+                            bus_wdata <= '0;
+                            step      <= 3'd7;
+                        end else begin
+                            bus_addr <= ADDR_READING;
+                            step     <= 3'd5;
+                        end
                     end
                 end
                 3'd5: begin
                     reading <= bus_rdata;
                     done    <= 1'b1;
                     step    <= 3'd6;
+                end
+
+                // sweep read-back: select, read, hold, next
+                3'd7: begin
+                    word_clock <= word_clock + 2'd1;
+                    case (word_clock)
+                        2'd0: begin
+                            bus_we   <= 1'b0;
+                            bus_addr <= word == 3'(WORDS - 1) ? ADDR_CLOSURE : ADDR_ERROR;
+                        end
+                        2'd1: begin
+                            reading <= bus_rdata;
+                            done    <= 1'b1;
+                        end
+                        2'd3: begin
+                            if (word == 3'(WORDS - 1)) begin
+                                step <= 3'd6;
+                            end else begin
+                                word      <= word + 3'd1;
+                                bus_we    <= 1'b1;
+                                bus_addr  <= ADDR_ERROR_SEL;
+                                bus_wdata <= 16'(word + 3'd1);
+                            end
+                        end
+                        default: ;
+                    endcase
                 end
                 default: ;
             endcase
