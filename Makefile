@@ -106,7 +106,7 @@ LOCKSTEP_BASE := 090a775
 logic-lockstep:
 	@mkdir -p build/lockstep
 	git show $(LOCKSTEP_BASE):rtl/dsadc_ctrl.sv | sed 's/^module dsadc_ctrl /module dsadc_ctrl_old /' > build/lockstep/dsadc_ctrl_old.sv
-	sed 's/^module testmode_tester /module testmode_tester_old /; s/^    dsadc_ctrl ctrl /    dsadc_ctrl_old ctrl /' \
+	sed 's/^module testmode_tester\b/module testmode_tester_old/; s/^    dsadc_ctrl ctrl /    dsadc_ctrl_old ctrl /' \
 	  benches/testmode_tester.sv > build/lockstep/testmode_tester_old.sv
 	iverilog -g2012 -o build/lockstep/tb_lockstep.vvp $(RTL) tb/tb_lockstep.sv benches/testmode_tester.sv \
 	  build/lockstep/testmode_tester_old.sv build/lockstep/dsadc_ctrl_old.sv

@@ -104,6 +104,7 @@ Verilog, tclsh, Magic, Netgen, KLayout and the IHP SG13G2 kit under `PDK_ROOT`
 | `make logic-lockstep` | the transistor test-mode bench's tester on the logic and on the previous logic (commit 090a775), compared clock by clock |
 | `make dc-records` | mod_dc at 0.8 FS in three mismatch samples and at +-0.95 FS at slow (records/dc_records.toml) |
 | `make crossings` | each block's short bench at the crossings of the ranges (records/crossings.toml) |
+| `make testmode-sweep` | the test mode's six-unit sweep with HOLD set, whole modulator as transistors at typical, each reading against its pair's charge bench (records/testmode_sweep.toml, about 90 minutes) |
 | `make model-records` | the model bench's block runs at each corner, then the model's DC transfer error from -0.95 to +0.95 FS and its SNDR from -80 to 0 dBFS (records/model_records.toml) |
 | `make plots` | the datasheet's curves (doc/*.png) from fresh runs of int1_settle and the model bench, the model records and the last `make test`; installs Debian's gnuplot-nox when gnuplot is missing |
 
@@ -150,13 +151,19 @@ healthy sweep the six sum to nearly zero, and CLOSURE shows that sum.
 | 6 | CLOSURE (read) | bits 15:0 | sum of the six unit-error registers, signed, saturated |
 | 8 to 14 | TABLE | bits 15:0 | output value of code level 0 to 6 (address 8 + level), signed |
 
+The addresses are defined once, in the package dsadc_regs
+(rtl/dsadc_regs.sv). The logic, its testbenches, the transistor bench's tester,
+the model bench and the flow all compile it ahead of the files that use it.
+
 A production tester sets TEST_MODE and HOLD, starts a sweep, polls DONE and
 reads the six errors and CLOSURE. Without HOLD only the pair of units 2 and 3
 reads well in the model, because for other pairs the free units toggle while
 the integrators are held and release each chop state on a different code
-(design note on readings of off-centre pairs). HOLD resets to 0, so the single
-reading that the transistor test-mode bench starts behaves exactly as before,
-which `make logic-lockstep` checks clock by clock against the previous logic.
+(design note on readings of off-centre pairs). The transistor test-mode bench
+therefore reads unit 4 against unit 5 with HOLD set, one of the pairs that
+needs it, and `make testmode-sweep` runs the whole sweep on transistors
+outside CI. With HOLD clear the logic behaves exactly as the register map
+before HOLD did, which `make logic-lockstep` checks clock by clock.
 
 The logic bench (`make logic-bench`, signoff's logic_sim) runs dsadc_ctrl
 around the real-number model. It checks the reset, the register bus and
@@ -210,7 +217,7 @@ row names fewer.
 | layout/ | the Magic script that draws integrator 1's DAC array, and the script of its picture |
 | spice/ | integrator1, integrator2, quantizer and dsadc, hand-written SPICE above the cells |
 | benches/ | ngspice decks, one per bench, and the test-mode bench's logic wrapper |
-| rtl/ | dsadc_ctrl, the control logic (SystemVerilog) |
+| rtl/ | dsadc_ctrl, the control logic, and dsadc_regs, its register addresses (SystemVerilog) |
 | flow/ | the control logic's timing constraints for the OpenROAD flow |
 | model/ | the real-number SystemVerilog model of the modulator |
 | tb/ | the logic's testbench around the model |
