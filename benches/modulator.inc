@@ -28,7 +28,11 @@ rclk clk_src clk 50
 * pulse clock the mean code at 0.1 FS agreed with a reltol 1e-4 run to 1e-6 FS.
 * The trapezoidal rule in place of the configuration's gear took a quarter fewer
 * Newton iterations in mod_dc and testmode (signoff sim of all fifteen runs, none
-* stopped, rows met; design note on the clock-edge stop).
+* stopped, rows met). A half-period of mod_dc at typical and 0.1 FS takes 673
+* Newton iterations and 143 + 26 time points (signoff sim of 20:02 UTC).
+* trtol stays at its default of 7. At 20, trap stopped mod_dc at typical and 0.8 FS
+* and gear stopped one of the nine mod_dc runs, because Newton ran away at a clock
+* event until PSP returned NaN (design note on the clock-edge stop).
 .option klu reltol=1e-3 method=trap
 
 * no differential charge at the start

@@ -14,12 +14,10 @@ changed with every option we tried, so no option alone was a fix.
 Cause
 -----
 
-Not fully found. Our reading is that the clock's breakpoints let ngspice take
-a step of about 1e-20 s, at which the 100 pF of a reference's bench filter
-becomes a conductance of 1e10 S beside shunts of 1e-12 S, so the matrix no
-longer solves and ngspice names the node with the largest capacitance. The
-runs with a 1 ns step limit below show that breakpoints are not the only
-trigger.
+The first reading here, a step of 1e-20 s against the 100 pF of a reference
+filter, was wrong. The stops we took apart were NaNs from a Newton iterate
+that ran away, which ngspice cannot recover from (section "Newton runs away to
+NaN" below).
 
 Fix
 ---
@@ -234,3 +232,144 @@ against 1.588 mW, and testmode_reading 0.021 / 0.004, 0.059 / 0.151 and
 0.025 / 0.058, 0.149 / 0.181 and 0.018 / 0.076). With fixed seeds the runs
 repeat exactly, and CI makes the same runs. The cost targets stay unmet
 (pending row mod_dc_cost).
+
+
+Newton runs away to NaN
+-----------------------
+
+A stop is a NaN, not a step too small to solve. PSP as the kit compiles it
+for ngspice (psp103.osdi) has no Newton limiting, so when a time point starts
+far from its solution an iterate can run off to thousands of volts, and PSP
+returns NaN once a drain or source sits about 1e6 V from the other terminals
+(a lone sg13_lv_nmos at its operating point gave finite currents with its
+drain at 1e5 V and NaN at 1e6 V).
+ngspice then cuts the step by eight and tries again, but it starts from the
+last iterate and not from the last accepted point, and the PSP instances are
+evaluated at that iterate. Every retry fails down to the smallest step and the
+run ends with "Timestep too small". After the stop of the scratch deck below,
+and after that of mod_dc at typical and 0.8 FS with trtol 20, ``show all``
+printed NaN for every device current but a few zeros (2194 of 2259 values in
+mod_dc). The operating point meets NaN iterates as well (``set ngdebug``
+reports them during gmin stepping), but gmin stepping goes back to its last
+good solution, which the transient does not. The node in the final
+message is only the last one that failed an ordinary convergence test, so
+vrefp, clk or clkgen's CLKB say nothing about where the trouble began. The
+rppd warnings about vmax in the earlier slow-corner log are the same runaway
+seen from the ladder, because the kit sets vmax to 9.9e9 V.
+
+The stop needs neither integrator. A scratch deck of the six comparators with
+their ladder, clkgen, both level shifters and the bias cell, with OUT2 driven
+from a slow sine through 2 kohm, ran 200 half-periods at the bench's options
+(trap, trtol 7, 0.25 ns) and stopped at 1.04 us with trtol 20. With a 0.5 ns
+step limit it stopped with either method at trtol 7 and 20. clkgen alone, its
+comparator loads replaced by capacitors, ran 200 half-periods at 0.5 ns and
+trtol 20. Each of the 20 stops we met fell between 0.4 ns before and 3.4 ns
+after a clock edge, while clkgen and the comparators switch.
+
+To see which nodes run away we hung an r3_cmc resistor of 1e15 ohm with a low
+vmax on every node of the comparators, clkgen and the ladder, so that each one
+names itself in the log when Newton takes its node past vmax. With vmax at
+30 V about 120 iterates passed it in the 37 ns that run lasted, first in the
+comparators' force logic and latches, then on CMPCK, SM and P1. With vmax
+at 1000 V only clkgen's P1 passed it, just before the NaN. The runaway spreads
+through the switching logic and does not start at one faulty node.
+
+The truncation tolerance and the method decide how often a point starts far
+off. With trtol 20 the steps stay at the 0.25 ns limit through the switching
+events. The trapezoidal rule does not damp its error at nodes whose time
+constant is far below the step, so the accepted points after an edge carry
+overshoots. Over the first 100 ns of mod_dc at a 0.5 ns limit and trtol 20,
+trap took 17 of the 653 low-voltage nodes below -0.3 V (clkgen's N2M to
+-0.89 V) and a level shifter node to 3.80 V, where gear kept every
+low-voltage node between -0.20 and 1.41 V. The trap run of mod_dc at typical
+and 0.8 FS with trtol 20 took 10.9 Newton iterations a time point, against 4.0
+at trtol 7, and stopped at 0.39 us.
+
+We ruled out the rppd model (every rppd in the scratch deck replaced by an
+ideal resistor, still stopped), the level shifters and bias cell (removed,
+still stopped), the force logic's node between two off NMOS when FORCE_EN and
+FORCE_VAL are low (FORCE_VAL high, still stopped), a lack of capacitance on the
+latch stack nodes (2 fF added to each, still stopped; every source and drain
+already gets junction area from the kit's subcircuit), chgtol of 1e-15 and
+1e-16, xmu 0.4, and breakpoints 0.35 to 0.15 ns ahead of every clock edge. No
+circuit change is needed.
+
+Trying trtol 20 with gear
+-------------------------
+
+Gear damps the overshoots, and in the scratch deck at gear, trtol 20 and
+0.25 ns three OUT2 sines (periods of 0.91, 1.37 and 2.3 us) each ran
+200 half-periods without a stop. We therefore ran the nine mod_dc runs with
+method=gear and trtol=20 in modulator.inc (signoff sim, three at once beside
+other simulations, schematic). One stopped, so the benches keep trap at
+trtol 7:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - error_pct_fs, model_error_pct_fs
+     - Newton iterations
+     - Accepted and rejected points
+     - Transient seconds
+   * - typical, -0.7 FS
+     - 0.208, 0.095
+     - 57822
+     - 12868 + 2169
+     - 340
+   * - typical, 0.1 FS
+     - 0.038, 0.095
+     - 57803
+     - 12858 + 2192
+     - 346
+   * - typical, 0.8 FS
+     - 0.076, 0.063
+     - 57997
+     - 12838 + 2203
+     - 366
+   * - slow, -0.7 FS
+     - 0.177, 0.063
+     - 57481
+     - 12247 + 2101
+     - 369
+   * - slow, 0.1 FS
+     - 0.038, 0.095
+     - 58785
+     - 12352 + 2187
+     - 384
+   * - slow, 0.8 FS
+     - 0.139, 0.032
+     - 57669
+     - 12251 + 2134
+     - 379
+   * - fast, -0.7 FS
+     - stopped at 1.5151 us (trouble node vrefp)
+     - 72906 to the stop
+     - 7956 + 1234
+     - 464
+   * - fast, 0.1 FS
+     - 0.038, 0.063
+     - 55071
+     - 12552 + 1862
+     - 356
+   * - fast, 0.8 FS
+     - 0.076, 0.126
+     - 55509
+     - 12597 + 1865
+     - 370
+
+Where they ran through, the runs took 57803 Newton iterations at typical and
+0.1 FS against 64633 for trap at trtol 7, a tenth fewer. At typical the
+errors read 0.208, 0.038 and 0.076 % FS where trap read 0.177, 0.069 and
+0.076, one step of the mean code's window at most, and the power 1.590 mW
+against 1.592. The run that stopped had taken 7.9 iterations a time point
+against 3.8 in the others, so Newton struggled there long before the NaN.
+testmode was not run with these settings.
+
+The fault lies in the simulator and the compiled model, not in the circuit:
+ngspice would need to restart a failed step from the last accepted point, or
+the model would need Newton limiting, before a looser tolerance can hold.
+Until then the cost target of mod_dc stays open (pending row mod_dc_cost).
+The model's threshold run and the quantizer bench use the same clock and
+comparators at trtol 7; the scratch deck, which is close to both, stopped at
+trtol 20 with trap and ran with gear, but we ran neither bench at trtol 20.

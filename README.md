@@ -280,4 +280,8 @@ CI's target of 75 minutes is met; those of 6 minutes for mod_dc and of 60
 minutes for CI are not (signoff/pending, mod_dc_cost). A looser truncation tolerance saved a third
 of mod_dc's Newton iterations but stopped one run in three; the trapezoidal
 rule saved a quarter and stopped none (design note on the clock-edge stop).
+Those stops are Newton iterates that run away at a clock event until PSP
+returns NaN, from which ngspice does not recover. Gear at trtol 20 took a tenth
+fewer iterations than the trapezoidal rule but stopped one of nine runs, so the
+benches keep the default trtol.
 
