@@ -251,9 +251,10 @@ and after that of mod_dc at typical and 0.8 FS with trtol 20, ``show all``
 printed NaN for every device current but a few zeros (2194 of 2259 values in
 mod_dc). The operating point meets NaN iterates as well (``set ngdebug``
 reports them during gmin stepping), but gmin stepping goes back to its last
-good solution, which the transient does not. The node in the final
-message is only the last one that failed an ordinary convergence test, so
-vrefp, clk or clkgen's CLKB say nothing about where the trouble began. The
+good solution, which the transient does not. The node that the final message
+names comes from ngspice's convergence test on those values and says nothing
+about where the trouble began: vrefp, clk and clkgen's CLKB all sit early in
+the node list. The
 rppd warnings about vmax in the earlier slow-corner log are the same runaway
 seen from the ladder, because the kit sets vmax to 9.9e9 V.
 
