@@ -301,71 +301,83 @@ Trying trtol 20 with gear
 Gear damps the overshoots, and in the scratch deck at gear, trtol 20 and
 0.25 ns three OUT2 sines (periods of 0.91, 1.37 and 2.3 us) each ran
 200 half-periods without a stop. We therefore ran the nine mod_dc runs with
-method=gear and trtol=20 in modulator.inc (signoff sim, three at once beside
-other simulations, schematic). One stopped, so the benches keep trap at
-trtol 7:
+method=gear and trtol=20 in modulator.inc, and then the same nine with the
+benches' trap at trtol 7 for comparison (signoff sim, schematic, each set
+three at once beside other simulations, starting 05:15 and 05:41 UTC). The
+trap runs all went through. The gear run at fast and -0.7 FS stopped, with
+trouble node vrefp, so the benches keep trap at trtol 7:
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - error_pct_fs, model_error_pct_fs
-     - Newton iterations
-     - Accepted and rejected points
-     - Transient seconds
+     - error_pct_fs, trap / gear
+     - model_error_pct_fs, trap / gear
+     - Newton iterations, trap / gear
+     - Accepted and rejected points, trap / gear
+     - Transient seconds, trap / gear
    * - typical, -0.7 FS
-     - 0.208, 0.095
-     - 57822
-     - 12868 + 2169
-     - 340
+     - 0.177 / 0.208
+     - 0.063 / 0.095
+     - 63952 / 57822
+     - 13629 + 2385 / 12868 + 2169
+     - 377 / 340
    * - typical, 0.1 FS
-     - 0.038, 0.095
-     - 57803
-     - 12858 + 2192
-     - 346
+     - 0.069 / 0.038
+     - 0.126 / 0.095
+     - 64633 / 57803
+     - 13735 + 2468 / 12858 + 2192
+     - 394 / 346
    * - typical, 0.8 FS
-     - 0.076, 0.063
-     - 57997
-     - 12838 + 2203
-     - 366
+     - 0.076 / 0.076
+     - 0.063 / 0.063
+     - 64422 / 57997
+     - 13735 + 2511 / 12838 + 2203
+     - 394 / 366
    * - slow, -0.7 FS
-     - 0.177, 0.063
-     - 57481
-     - 12247 + 2101
-     - 369
+     - 0.177 / 0.177
+     - 0.063 / 0.063
+     - 64170 / 57481
+     - 13099 + 2465 / 12247 + 2101
+     - 381 / 369
    * - slow, 0.1 FS
-     - 0.038, 0.095
-     - 58785
-     - 12352 + 2187
-     - 384
+     - 0.038 / 0.038
+     - 0.095 / 0.095
+     - 64300 / 58785
+     - 13129 + 2443 / 12352 + 2187
+     - 369 / 384
    * - slow, 0.8 FS
-     - 0.139, 0.032
-     - 57669
-     - 12251 + 2134
-     - 379
+     - 0.170 / 0.139
+     - 0.000 / 0.032
+     - 64123 / 57669
+     - 13090 + 2526 / 12251 + 2134
+     - 374 / 379
    * - fast, -0.7 FS
-     - stopped at 1.5151 us (trouble node vrefp)
-     - 72906 to the stop
-     - 7956 + 1234
-     - 464
+     - 0.208 / stopped at 1.5151 us
+     - 0.032 / none
+     - 63033 / 72906 to the stop
+     - 13538 + 2298 / 7956 + 1234
+     - 422 / 464
    * - fast, 0.1 FS
-     - 0.038, 0.063
-     - 55071
-     - 12552 + 1862
-     - 356
+     - 0.069 / 0.038
+     - 0.095 / 0.063
+     - 62128 / 55071
+     - 13537 + 2258 / 12552 + 1862
+     - 416 / 356
    * - fast, 0.8 FS
-     - 0.076, 0.126
-     - 55509
-     - 12597 + 1865
-     - 370
+     - 0.076 / 0.076
+     - 0.126 / 0.126
+     - 62035 / 55509
+     - 13561 + 2279 / 12597 + 1865
+     - 392 / 370
 
-Where they ran through, the runs took 57803 Newton iterations at typical and
-0.1 FS against 64633 for trap at trtol 7, a tenth fewer. At typical the
-errors read 0.208, 0.038 and 0.076 % FS where trap read 0.177, 0.069 and
-0.076, one step of the mean code's window at most, and the power 1.590 mW
-against 1.592. The run that stopped had taken 7.9 iterations a time point
-against 3.8 in the others, so Newton struggled there long before the NaN.
-testmode was not run with these settings.
+Where they went through, the gear runs took a tenth fewer Newton iterations
+and the errors moved by one step of the mean code's window (0.032 % FS) at
+most. The power read 1.590 to 1.592 mW at typical with either method. The
+seconds compare loosely, because the machine's load changed between the two
+sets. The gear run that stopped had taken 7.9 iterations a time point against
+3.8 in the others, so Newton struggled there long before the NaN. testmode
+was not run with these settings.
 
 The fault lies in the simulator and the compiled model, not in the circuit:
 ngspice would need to restart a failed step from the last accepted point, or
