@@ -34,7 +34,12 @@ wire loads, except integrator 1's DAC array, which every bench simulates from
 its extracted layout (capacitance only). The sndr and sfdr figures come from
 the real-number model fed from block simulations at the same corner and
 mismatch sample. A range lists the typical, slow and fast corners in that
-order. Every testmode run read forced_code_misses = 0.
+order. Every testmode run read forced_code_misses = 0. The testmode bench
+has since moved from unit 2 against unit 3 with HOLD clear to unit 4
+against unit 5 with HOLD set. Its signoff sim runs of 2026-12-22 (04:36 to
+05:15 UTC, same netlists) missed their charge benches by 0.003 to 0.092 %
+of a unit, with forced_code_misses = 0 (design note on readings of
+off-centre pairs).
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
