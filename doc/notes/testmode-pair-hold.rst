@@ -60,13 +60,99 @@ rms and 0.060 % at worst, and the closure of the six readings stays within
 0.064 % of a unit. The same bench records a sweep of ten draws without HOLD,
 which misses by up to 2.1 %.
 
-HOLD resets to 0, so the single reading that the transistor test-mode bench
-starts drives FORCE_EN and FORCE_VAL exactly as before. ``make
-logic-lockstep`` runs that bench's tester against the logic of the previous
-register map, clock by clock, and finds no difference on any output.
+HOLD resets to 0, and with HOLD clear the logic drives FORCE_EN and
+FORCE_VAL exactly as the register map before HOLD did. ``make
+logic-lockstep`` runs the transistor bench's tester with HOLD clear against
+the logic of that map, clock by clock, and finds no difference on any output.
+
+On transistors
+--------------
+
+The transistor test-mode bench (testmode, the row testmode_reading) now
+reads unit 4 against unit 5 with HOLD set, which is one of the pairs that
+missed without HOLD and the path that a production tester takes. Its tester
+writes CTRL = 0x1b1 (TEST_MODE, UNIT 4, REF 5, HOLD), waits 12 clocks and
+starts one reading. The charge bench integrates the current of the
+virtual-ground switches of units 4 and 5 (extracted devices x64, x13, x163,
+x189 and x123, x12, x162, x188, see the design note on the transistor sweep
+for how they were found), and the forced-code check compares units 4 and 5
+against FORCE_VAL wherever FORCE_EN is set.
+
+Each corner was run with ``signoff sim signoff/dsadc.toml testmode --corner
+CORNER --samples 2`` on 2026-12-22, on the schematic with integrator 1's
+array extracted. Readings come in steps of 1/4656 of a unit (0.0215 %).
+
+.. list-table:: Unit 4 against unit 5 with HOLD set, % of a unit (limit 0.2 % miss)
+   :header-rows: 1
+
+   * - Corner, start
+     - Sample 1: reading, charge, miss
+     - Sample 2: reading, charge, miss
+   * - typical, 04:36 UTC
+     - 0.1933, 0.1741, 0.0192
+     - 0.0215, 0.0248, 0.0034
+   * - slow, 04:54 UTC
+     - 0.1718, 0.1133, 0.0586
+     - 0.0215, 0.1132, 0.0917
+   * - fast, 05:15 UTC
+     - 0.1503, 0.1706, 0.0202
+     - -0.0215, 0.0186, 0.0401
+
+Every run met the row, and the forced-code check counted no difference in
+any of the 208 forced half-periods of each run.
+
+At slow the two samples' charge benches agree to 0.0001 %, where the
+readings differ by 0.15 % and typical and fast see the two samples' charges
+0.15 % apart, as the readings do. At slow both units' charges move by the
+same 5.6 fC between the samples, so in these two draws the mismatch reaches
+units 4 and 5 alike. Sample 2's miss of 0.092 % is larger than the 0.060 %
+worst of the logic bench's model readings. We have not found where the
+other 0.03 % comes from, and no run has looked at it on its own.
+
+.. list-table:: Cost of a testmode run (ngspice rusage, one thread each, beside up to seven other simulations)
+   :header-rows: 1
+
+   * - Run
+     - trantime
+     - traniter
+     - tranpoints
+     - accept
+     - rejected
+   * - typical, sample 1 / 2
+     - 918 / 902 s
+     - 167012 / 164904
+     - 41745 / 41261
+     - 35352 / 35090
+     - 6393 / 6171
+   * - slow, sample 1 / 2
+     - 1003 / 979 s
+     - 162873 / 163582
+     - 40080 / 39792
+     - 33739 / 33584
+     - 6341 / 6208
+   * - fast, sample 1 / 2
+     - 1055 / 1016 s
+     - 161908 / 160377
+     - 40832 / 40475
+     - 34988 / 34659
+     - 5844 / 5816
+   * - typical, sample 1 / 2, unit 2 against 3 with HOLD clear
+     - 1136 / 997 s
+     - 163007 / 162681
+     - 41140 / 40881
+     - 34921 / 34761
+     - 6219 / 6120
+
+The last line is the bench as it was before the change, run at 05:36 UTC from
+a copy of the previous commit (reading, charge and miss 0.1718, 0.1926,
+0.0208 % and -0.0859, -0.0819, 0.0040 %). Against it the new pair takes 1 to
+3 % more Newton iterations and 1 to 2 % more time points, and the transient
+times differ mostly with the machine's load.
 
 Status
 ------
 
-Met in the model. No transistor run has read a pair with HOLD set or a pair
-other than units 2 and 3, so the figures above are from the model alone.
+Met in the model and, for units 4 and 5 with HOLD set, on transistors at
+every corner in both samples. The other pairs have run on transistors only
+in the sweep outside CI (design note on the transistor sweep). The source of
+the 0.03 % of slow sample 2's miss beyond the model's scatter is open.
