@@ -87,10 +87,14 @@ ones that matter to a user of the IP are:
 - The DAC's reference switches of integrator 1 connect up to 0.29 ns after
   the samplers' switches at slow, against the project's own limit of 0.2 ns.
   The loop's figures above include this skew.
-- The six-unit sweep of the test mode with the HOLD bit that it needs has
-  run on the model only, where it fills the table in every model run and
-  closes within 0.09 % of a unit. The transistor bench reads unit 2
-  against unit 3 with HOLD clear.
+- The six-unit sweep of the test mode with the HOLD bit that it needs fills
+  the table in every model run and closes within 0.09 % of a unit. On
+  transistors it has run once, at typical without mismatch, where every
+  reading lay within 0.051 % of a unit of its charge bench and CLOSURE read
+  one count (design note on the transistor sweep). The test-mode row above
+  comes from the CI run's bench of unit 2 against unit 3 with HOLD clear;
+  the bench now reads unit 4 against unit 5 with HOLD set, which missed by
+  0.003 to 0.092 % in its first runs at the three corners.
 - OTA1 loses gain at its peak swing at 1.08 V and 125 C with fast or slow
   devices (44.5 dB), a combination outside the three corners above.
 - At the fast corner OTA2 gives 45.4 to 45.8 dB at the 182 to 189 mV per
