@@ -50,6 +50,7 @@ pair hold), the model bench switched to the six-unit sweep with HOLD set: it
 takes a sixth of the closure from each reading and chains them into the
 table. In the nine model runs of 20:42 UTC the closure stayed within
 0.086 % of a unit and the table's unit errors within 0.065 % of the model's
-own, with thermal noise on during the readings. The testmode bench still
-reads only 2-3 with HOLD clear, so no other pair has run on transistors
-(open item testmode_pairs).
+own, with thermal noise on during the readings. On transistors the testmode
+bench now reads 4-5 with HOLD set, and one sweep with HOLD set has run at
+typical without mismatch (design notes on readings of off-centre pairs and
+on the transistor sweep, open item testmode_pairs).
