@@ -106,7 +106,7 @@ Verilog, tclsh, Magic, Netgen, KLayout and the IHP SG13G2 kit under `PDK_ROOT`
 |---|---|
 | `make layout` | draws integrator 1's DAC array with Magic into build/layout/ |
 | `make logic-sim` | the test-mode logic around the real-number model over 200 random unit errors |
-| `make logic-lockstep` | the transistor test-mode bench's tester on the logic and on the previous logic (commit 090a775), compared clock by clock |
+| `make logic-lockstep` | the transistor test-mode bench's tester with HOLD clear on the logic and on the previous logic (commit 090a775), compared clock by clock |
 | `make dc-records` | mod_dc at 0.8 FS in three mismatch samples and at +-0.95 FS at slow (records/dc_records.toml) |
 | `make crossings` | each block's short bench at the crossings of the ranges (records/crossings.toml) |
 | `make testmode-sweep` | the test mode's six-unit sweep with HOLD set, whole modulator as transistors at typical, each reading against its pair's charge bench (records/testmode_sweep.toml, about 90 minutes) |
