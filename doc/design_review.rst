@@ -304,13 +304,13 @@ bench was built. Each has its own design note or open item.
        each chop state started from another code.
      - blocks the six-unit sweep and the table
      - The HOLD bit of CTRL forces the free units to a balanced code during
-       each reset. It resets to 0, so the single reading of the transistor
-       bench is unchanged.
+       each reset. It resets to 0, and with HOLD clear the logic behaves as
+       before.
      - logic_sim, 700 readings within 0.060 % of a unit worst;
        ``make logic-lockstep`` against the previous logic. The model bench
-       now fills its table from the six-unit sweep with HOLD set and prints
-       the closure and the worst unit miss in every run. No transistor run
-       has read another pair or set HOLD (open item testmode_pairs)
+       fills its table from the six-unit sweep with HOLD set and prints the
+       closure and the worst unit miss in every run. On transistors, see
+       R4-3
    * - M2
      - The model's DC run reads OTA2's gain at +-0.21 V per side as 44 dB at
        fast, against 55.5 dB at rest. ota_dc holds OTA2 at rest only.
