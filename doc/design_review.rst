@@ -245,7 +245,7 @@ ran the whole modulator at slow and fast with its internal nodes saved.
      - CI wall time and minutes per bench in the README (clean-clone CI run
        of 22:18 UTC: 72 minutes, mod_dc 9.8 to 13.6 minutes of transistors,
        testmode 25 to 27); the design note on the clock-edge stop; open item
-       mod_dc_cost
+       ci_cost
    * - R3-6
      - Near full scale X1 outgrows OTA1's swing, and mod_dc's window misses
        by 0.6 % FS at 0.95 FS in the ideal loop.
@@ -330,3 +330,67 @@ bench was built. Each has its own design note or open item.
      - None yet; the cause is not analysed.
      - open item outer_thresholds; the model bench carries the measured
        thresholds into sndr
+
+Review of the second landing
+----------------------------
+
+The fourth review read the design as built against the specification, ran
+CI on a clean clone on eight cores and pinned to two, and ran the whole
+modulator at slow and fast with OUT2, X1 and the comparators' inputs saved.
+Its findings on OUT2's common mode, the OTAs' gain at the loop's swing, the
+model's missing terms, the split mode and the second channel (R4-1, R4-2 and
+R4-6 to R4-13) are not built yet. The three below are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-3
+     - The tester's sequence, the six-unit sweep with HOLD set, had never
+       run on transistors in CI. The testmode bench read units 2 and 3 with
+       HOLD clear, the one pair where HOLD changes nothing, so a fault in
+       HOLD would pass.
+     - risks the correction table on silicon
+     - The testmode bench reads unit 4 against unit 5 with HOLD set, and
+       ``make testmode-sweep`` runs the whole sweep on transistors outside
+       CI.
+     - testmode_reading at every corner in both samples (clean-clone CI run
+       of 06:04 UTC: 0.003 to 0.092 % of a unit); the sweep at typical
+       without mismatch, every reading within 0.051 % of a unit of its
+       charge bench and CLOSURE one count (design note on the transistor
+       sweep). No sweep has run in mismatch or at slow or fast
+   * - R4-4
+     - The model's five block decks were SPICE held as Tcl strings in the
+       model's script, where a designer could neither find nor run them,
+       and the register addresses were written out in the logic and in
+       each testbench.
+     - style
+     - Plain decks in benches/ (model_ota.sp, model_dac.sp, model_noise.sp,
+       model_settle.sp and model_threshold.sp, whose servo lines sit in
+       threshold_servo.inc), which the model's command copies into the run
+       folder with the corner's header. The addresses sit in one package,
+       dsadc_regs, which every compile reads first.
+     - the model bench at typical and slow before and after the move, with
+       identical figures, parameters and strobes (signoff sim, three samples
+       each); logic_sim, ``make logic-lockstep`` and logic_flow with the
+       package
+   * - R4-5
+     - The runs' own costs added to more than the shell's 210 core-minutes,
+       and pinned to two cores CI took 135 minutes against the 120-minute
+       limit.
+     - blocks landing on a two-core machine
+     - ``.ci/run`` prints its core-minutes and splits them by bench from the
+       kernel's process accounting. The clock-edge stop was traced to
+       Newton iterates that run away until PSP returns NaN, and trtol 20
+       with gear still stopped one of nine mod_dc runs, so the tolerance
+       stays. int1_start looks 4 us after its ramp instead of 6. A
+       threshold servo in the quantizer bench read its outer thresholds
+       through OUT2's start error and was withdrawn.
+     - clean-clone CI run of 06:04 UTC on eight cores: 247.9 core-minutes
+       and 38 minutes against 180 and 30, of which testmode and mod_dc take
+       172; TWO_CORE_REVIEW; open item ci_cost

@@ -155,7 +155,7 @@ stops 0.8 ns later and names clk as the trouble node, so the node that
 ngspice names follows the solver's ordering and tells little. The same run
 with method=trap went through 400 ns, while the earlier trap run with
 trtol 7 stopped. The cause is not found, and the cost target of mod_dc
-stays unmet (pending row mod_dc_cost).
+stays unmet (pending row ci_cost).
 
 int1_start, which has no comparators, ran at trtol 20 at all three corners
 (signoff sim, three runs at once beside other simulations) in about 6.5
@@ -231,7 +231,7 @@ against 1.588 mW, and testmode_reading 0.021 / 0.004, 0.059 / 0.151 and
 0.069 / 0.008 % of a unit (samples 1 / 2 at typical, slow and fast; gear
 0.025 / 0.058, 0.149 / 0.181 and 0.018 / 0.076). With fixed seeds the runs
 repeat exactly, and CI makes the same runs. The cost targets stay unmet
-(pending row mod_dc_cost).
+(pending row ci_cost).
 
 
 Newton runs away to NaN
@@ -382,7 +382,7 @@ was not run with these settings.
 The fault lies in the simulator and the compiled model, not in the circuit:
 ngspice would need to restart a failed step from the last accepted point, or
 the model would need Newton limiting, before a looser tolerance can hold.
-Until then the cost target of mod_dc stays open (pending row mod_dc_cost).
+Until then the cost targets stay open (pending row ci_cost).
 The model's threshold run and the quantizer bench use the same clock and
 comparators at trtol 7; the scratch deck, which is close to both, stopped at
 trtol 20 with trap and ran with gear, but we ran neither bench at trtol 20.

@@ -27,19 +27,16 @@ P1 P2 and P1H P2H --> [dacphase], one per integrator --> P1D P2D (DAC reference 
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of 2026-12-21 that
-started at 22:18 UTC on the design as it stands, alone on the machine's eight
-cores (4298 s of wall time, SIGNOFF PASS for dac_array and SIGNOFF OPEN for dsadc, exit 0). Transistor figures are on schematic netlists with estimated
-wire loads, except integrator 1's DAC array, which every bench simulates from
-its extracted layout (capacitance only). The sndr and sfdr figures come from
-the real-number model fed from block simulations at the same corner and
-mismatch sample. A range lists the typical, slow and fast corners in that
-order. Every testmode run read forced_code_misses = 0. The testmode bench
-has since moved from unit 2 against unit 3 with HOLD clear to unit 4
-against unit 5 with HOLD set. Its signoff sim runs of 2026-12-22 (04:36 to
-05:15 UTC, same netlists) missed their charge benches by 0.003 to 0.092 %
-of a unit, with forced_code_misses = 0 (design note on readings of
-off-centre pairs).
+The figures below come from the clean-clone `.ci/run` of 2026-12-22 that
+started at 06:04 UTC on the design as it stands, on the machine's eight cores
+(2288 s of wall time, SIGNOFF PASS for dac_array and SIGNOFF OPEN for dsadc,
+exit 0). Transistor figures are on schematic netlists with estimated wire
+loads, except integrator 1's DAC array, which every bench simulates from its
+extracted layout (capacitance only). The sndr and sfdr figures come from the
+real-number model fed from block simulations at the same corner and mismatch
+sample. A range lists the typical, slow and fast corners in that order. The
+testmode bench reads unit 4 against unit 5 with HOLD set, the path that a
+tester takes, and every testmode run read forced_code_misses = 0.
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
@@ -47,7 +44,7 @@ off-centre pairs).
 | dc_tracking | at most 1 %FS | 0.177, 0.177 and 0.208 %FS (worst DC point at each corner) | mod_dc | met |
 | power | at most 5 mW | 1.592 mW | mod_dc, typical | met |
 | model_agreement | at most 0.5 %FS | 0.126, 0.095 and 0.126 %FS (worst DC point at each corner) | mod_dc, model against transistors | met |
-| testmode_reading | at most 0.2 % of a unit | 0.021 / 0.004, 0.059 / 0.151 and 0.069 / 0.008 % (sample 1 / 2) | testmode, 2 samples | met |
+| testmode_reading | at most 0.2 % of a unit | 0.019 / 0.003, 0.059 / 0.092 and 0.020 / 0.040 % (sample 1 / 2) | testmode, 2 samples | met |
 | sndr | at least 62 dB | 63.72 to 64.40, 63.80 to 64.84 and 62.60 to 63.55 dB over 3 samples | model | met |
 | sfdr (stretch) | at least 72 dB | 72.99 to 74.93, 70.71 to 76.45 and 67.76 to 71.60 dB over 3 samples | model | missed in 4 of 9 runs, gates nothing |
 | ota_gain | at least 50 dB | 54.4, 54.9 and 52.8 dB | ota_dc | met |
@@ -58,7 +55,7 @@ off-centre pairs).
 | logic_bench, logic_reset | 0 checks, 0 outputs | 0 and 0 | logic_sim | met |
 | logic_setup_slack, logic_hold_slack | at least 0 ns | 12.99 ns and 0.081 ns, worst of slow and fast | logic_flow, routed and extracted | met |
 | logic_route | 0 violations | 0 | logic_flow | met |
-| int1_startup (the project's own) | at most 20 mV | 2.1, 1.7 and 4.0 mV | int1_start | met |
+| int1_startup (the project's own) | at most 20 mV | 8.4, 7.6 and 11.2 mV, 4 us after the supply ramp | int1_start | met |
 | ota1_offset (the project's own) | 3 sigma at most 1.9 mV | 1.50, 1.36 and 1.78 mV over 30 samples | ota1_offset | met |
 | effective_thresholds (the project's own) | at most 10 mV | 3.8, 3.8 and 5.0 mV | quantizer | met |
 | late_phase_gap (the project's own) | at least 0 ns | 1.26, 1.19 and 1.47 ns | clkgen | met |
@@ -253,47 +250,73 @@ SIGNOFF PASS, its planted layout fault caught, in about three minutes.
 
 ## Cost of verification
 
+CI has to land on a machine with two cores within 120 minutes, so it is
+budgeted in core-minutes, the user and system time of the whole `.ci/run`:
+at most 180, and at most 30 minutes of wall time on eight cores. `.ci/run`
+prints the total from its shell's `times` and splits it by bench, check and
+planted fault with scripts/ci_cost.tcl. That script reads the kernel's
+process accounting (Debian's acct package, which `.ci/run` installs when
+`accton` is missing), which gives every process's own CPU time when it
+exits, and a watch on the run folders names the bench of each process.
+
 The whole modulator as transistors (about 900 MOS devices and the kit's
 capacitors and resistors) is the binding cost. mod_dc runs 96 half-periods and
 testmode 248, one ngspice thread each, with KLU, reltol 1e-3, the trapezoidal
 rule, a breakpoint-free clock and a 0.25 ns step limit, for the reasons in the
 design note on the clock-edge stop. In the signoff sim run of mod_dc at
-typical and 0.1 FS of 20:02 UTC, ngspice's rusage counted about 143 accepted
-and 26 rejected time points per half-period and 673 Newton iterations (906
-in the 15:24 UTC CI run with gear, the configuration's method for the block
-benches), and device evaluation took about 90 % of the time. testmode costs about
-what mod_dc costs per half-period, because it sets xtrtol=7 (ngspice had
-lowered trtol to 1 for the co-simulated logic) and its reading is
-incremental.
+typical and 0.1 FS of 2026-12-21, 20:02 UTC, ngspice's rusage counted about
+143 accepted and 26 rejected time points per half-period and 673 Newton
+iterations, and device evaluation took about 90 % of the time.
 
-The clean-clone CI run of 22:18 UTC, alone on the machine's eight cores,
-took 4298 s (72 minutes): 58 minutes in the dsadc spec check and 14 in its
-three planted faults, with the array's own configuration beside the first and
-the build before. The run before the trapezoidal rule and the concurrent
-start (15:24 UTC, gear) took 6313 s.
+Core-minutes of the clean-clone CI run of 06:04 UTC on eight cores, from the
+process accounting. That run's own total line printed 0.0, because `times`
+ran in a pipeline's subshell, so its total below is the accounting's sum over
+the run's process tree, taken afterwards with the same script. `.ci/run` now
+reads `times` in its own shell.
 
-signoff starts the nine mod_dc runs first, the six testmode runs after them,
-then the model, and the project's own rows last, so int1_start ends the spec
-check. Both configurations start together (`make signoff`), so
-dac_array's checks run beside dsadc's first simulations. Per run, with the
-machine full:
-
-| Bench | Runs | Minutes a run |
+| Bench, check or fault | ngspice runs | Core-minutes |
 |---|---|---|
-| mod_dc | 9 | 9.8 to 13.6 for the transistors, then 1.5 to 2.1 for the model's block runs and the model |
-| testmode | 6 | 25 to 27 |
-| int1_start | 3 | 14 to 15 |
-| quantizer | 3 | 7 |
-| model | 9 | 2.0 to 2.6 |
-| logic_flow | 1 | 10 (two threads) |
-| planted faults | 3 | 14 in all, mostly the model bench's nine reruns for the quantizer fault, two at a time |
+| testmode | 6 | 94.7 |
+| mod_dc (transistors, then the model's block runs and the model) | 54 | 77.0 |
+| int1_start | 3 | 14.4 |
+| fault quantizer_copied_threshold (the model bench, nine runs) | 45 | 11.6 |
+| comp_offset | 90 | 10.0 |
+| model | 45 | 8.9 |
+| quantizer | 3 | 8.7 |
+| int1_settle | 6 | 5.9 |
+| logic_flow | 0 | 5.6 |
+| dac_array's configuration (DRC, LVS, dac_units, its fault) | 6 | 3.8 |
+| ota_step, fault levelshift_narrow_pulldown, clkgen, ota_dc, ota1_offset | 101 | 5.9 |
+| fault logic_window_weight, bias_start, logic_sim | 3 | 0.8 |
+| build, script tests and signoff itself | | 0.6 |
+| whole run | | 247.9 |
 
-CI's target of 75 minutes is met; those of 6 minutes for mod_dc and of 60
-minutes for CI are not (signoff/pending, mod_dc_cost). A looser truncation tolerance saved a third
-of mod_dc's Newton iterations but stopped one run in three; the trapezoidal
-rule saved a quarter and stopped none (design note on the clock-edge stop).
-Those stops are Newton iterates that run away at a clock event until PSP
-returns NaN, from which ngspice does not recover. Gear at trtol 20 took a tenth
-fewer iterations than the trapezoidal rule but stopped one of nine runs, so the
-benches keep the default trtol.
+The run took 2288 s of wall time: 1890 s in dsadc's spec check, 394 s in
+its three planted faults, which signoff runs at most two at a time, and the
+build before. It misses both the 180 core-minutes and the 30 minutes
+(signoff/pending, ci_cost). The whole-modulator runs alone take 172
+core-minutes for 2352 half-periods, 3.8 s of one core a half-period in
+testmode and about 4.7 s in mod_dc, where nine simulations shared the eight
+cores. The same runs took 370 to 420 s of transient three at a time
+(signoff sim of 05:41 UTC) against 520 to 550 s in CI, so a half-period is
+dearer on a full machine.
 
+What changed for cost in this round, each measured before and after:
+
+- int1_start looks 4 us after its supply ramp instead of 6, about when the
+  summing nodes pass 20 mV at fast. Its transient fell from 398 to 414 s to
+  261 to 278 s (signoff sim, slow and fast, then all three corners).
+- The clock-edge stop is Newton iterates that run away at a clock event until
+  PSP returns NaN, from which ngspice does not recover. Gear at trtol 20 took
+  a tenth fewer iterations than the trapezoidal rule at trtol 7 but stopped
+  one of nine mod_dc runs, so the benches keep trtol 7 (design note on the
+  clock-edge stop).
+- A threshold servo cut the quantizer bench from 51 strobes to 16 (163 to
+  71 s of one core) but read comparator 0 at -260.4 mV at fast, through
+  OUT2's common-mode error from the bench's start, so the 5 mV sweep stays
+  (design note on the quantizer bench with a threshold servo).
+- The test-mode wait and mod_dc's 32 settling half-periods stay, because
+  OUT2's common mode starts up to 0.19 V off and takes 14 to 36 half-periods
+  to let the loop track.
+
+TWO_CORE_REHEARSAL
