@@ -55,7 +55,7 @@ its extracted layout, capacitance only), or the real-number model fed from
 block simulations at the same corner and mismatch sample. Three values list
 the typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives)
 and fast (ff, 1.32 V, 125 C, best-case passives) corners in that order. The
-figures come from the clean-clone CI run of 2026-12-21 at 22:18 UTC on the
+figures come from the clean-clone CI run of 2026-12-22 at 06:04 UTC on the
 design as it stands, except where a row names another run.
 
 | Parameter | Condition | Figure | Limit | Source |
@@ -67,7 +67,7 @@ design as it stands, except where a row names another run.
 | DC error before correction | -0.95 to +0.95 FS, worst point, no mismatch | 0.240, 0.240, 0.272 % FS | | model (design note on the model records) |
 | DC error in mismatch | 0.8 FS, typical, 3 samples | 0.082, 0.145, 0.013 % FS | at most 1 % FS | whole modulator, transistors (design note on the DC records) |
 | Power, VDD and VDDH | typical, converting | 1.592 mW | at most 5 mW | whole modulator, transistors |
-| Test-mode reading against the unit's charge | unit 2 against unit 3, 2 samples | 0.021 / 0.004, 0.059 / 0.151, 0.069 / 0.008 % of a unit | at most 0.2 % | whole modulator, transistors, logic co-simulated |
+| Test-mode reading against the unit's charge | unit 4 against unit 5 with HOLD set, 2 samples | 0.019 / 0.003, 0.059 / 0.092, 0.020 / 0.040 % of a unit | at most 0.2 % | whole modulator, transistors, logic co-simulated |
 | OTA DC gain | worst of OTA1 at rest and at +-0.21 V per side and OTA2 at rest | 54.4, 54.9, 52.8 dB | at least 50 dB | ota_dc, transistors |
 | Integrator 1 settling to 0.1 % | largest loop step, -40 / 125 C | 9.9 / 14.6, 11.0 / 14.8, 8.4 / 13.0 ns | at most 20 ns | int1_settle, transistors, extracted array |
 | Comparator offset, sigma | 30 samples, untrimmed | 3.97, 3.87, 4.58 mV | at most 8 mV | comp_offset, transistors |
@@ -91,10 +91,8 @@ ones that matter to a user of the IP are:
   the table in every model run and closes within 0.09 % of a unit. On
   transistors it has run once, at typical without mismatch, where every
   reading lay within 0.051 % of a unit of its charge bench and CLOSURE read
-  one count (design note on the transistor sweep). The test-mode row above
-  comes from the CI run's bench of unit 2 against unit 3 with HOLD clear;
-  the bench now reads unit 4 against unit 5 with HOLD set, which missed by
-  0.003 to 0.092 % in its first runs at the three corners.
+  one count (design note on the transistor sweep). In CI the test-mode
+  bench reads unit 4 against unit 5 with HOLD set, the row above.
 - OTA1 loses gain at its peak swing at 1.08 V and 125 C with fast or slow
   devices (44.5 dB), a combination outside the three corners above.
 - At the fast corner OTA2 gives 45.4 to 45.8 dB at the 182 to 189 mV per
