@@ -1,4 +1,4 @@
-* Threshold servo, included inside .control by the threshold decks
+* Threshold servo, included inside .control by the model's threshold deck
 *
 * The deck sets design (the six design thresholds of OUT2 in V), servo_order, step, closing,
 * tries_max, drive_gain (OUT2 per volt of vdrive) and leak (OUT2's loss a half-period, as a
