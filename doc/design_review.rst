@@ -393,4 +393,4 @@ R4-6 to R4-13) are not built yet. The three below are.
        through OUT2's start error and was withdrawn.
      - clean-clone CI run of 06:04 UTC on eight cores: 247.9 core-minutes
        and 38 minutes against 180 and 30, of which testmode and mod_dc take
-       172; TWO_CORE_REVIEW; open item ci_cost
+       172; the two-core rehearsal of 06:48 UTC: 117.5 minutes and 224.9 core-minutes against 100 minutes; open item ci_cost

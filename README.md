@@ -292,8 +292,8 @@ reads `times` in its own shell.
 | whole run | | 247.9 |
 
 The run took 2288 s of wall time: 1890 s in dsadc's spec check, 394 s in
-its three planted faults, which signoff runs at most two at a time, and the
-build before. It misses both the 180 core-minutes and the 30 minutes
+its three planted faults, during which no more than two simulations ran
+when looked at, and the build before. It misses both the 180 core-minutes and the 30 minutes
 (signoff/pending, ci_cost). The whole-modulator runs alone take 172
 core-minutes for 2352 half-periods, 3.8 s of one core a half-period in
 testmode and about 4.7 s in mod_dc, where nine simulations shared the eight
@@ -315,8 +315,19 @@ What changed for cost in this round, each measured before and after:
   71 s of one core) but read comparator 0 at -260.4 mV at fast, through
   OUT2's common-mode error from the bench's start, so the 5 mV sweep stays
   (design note on the quantizer bench with a threshold servo).
+- Each planted fault already reruns the shortest bench that shows it. The
+  copied threshold is the circuit fault that must move a figure of the
+  model, and the model bench (about 70 s of one core a run) is the shortest
+  bench with a model figure.
 - The test-mode wait and mod_dc's 32 settling half-periods stay, because
   OUT2's common mode starts up to 0.19 V off and takes 14 to 36 half-periods
   to let the loop track.
 
-TWO_CORE_REHEARSAL
+The two-core rehearsal, a clean clone run as `taskset -c 0,1 bash .ci/run`
+from 06:48 UTC on the same design, ended with SIGNOFF PASS for dac_array
+and SIGNOFF OPEN for dsadc on the listed items alone. It took 7049 s
+(117.5 minutes) and printed 224.9 core-minutes: testmode 89.4, mod_dc 63.8,
+int1_start 13.1, the quantizer fault 10.7, comp_offset 9.2, model 9.0,
+quantizer 8.4, logic_flow 5.8, int1_settle 5.1 and 9.4 for the rest. That is
+inside CI's hard limit of 120 minutes by only 2.5 minutes and misses the
+target of 100 (signoff/pending, ci_cost).
