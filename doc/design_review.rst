@@ -339,7 +339,7 @@ CI on a clean clone on eight cores and pinned to two, and ran the whole
 modulator at slow and fast with OUT2, X1 and the comparators' inputs saved.
 Its findings on OUT2's common mode, the OTAs' gain at the loop's swing, the
 model's missing terms, the split mode and the second channel (R4-1, R4-2 and
-R4-6 to R4-13) are not built yet. The three below are.
+R4-6 to R4-13) are not built yet. The four below are.
 
 .. list-table::
    :header-rows: 1
@@ -394,3 +394,9 @@ R4-6 to R4-13) are not built yet. The three below are.
      - clean-clone CI run of 06:04 UTC on eight cores: 247.9 core-minutes
        and 38 minutes against 180 and 30, of which testmode and mod_dc take
        172; the two-core rehearsal of 06:48 UTC: 117.5 minutes and 224.9 core-minutes against 100 minutes; open item ci_cost
+   * - R4-14
+     - The documents never said which half-period Q1 and Q2 hold; read Q1
+       first, the pins swap every pair of samples.
+     - user-visible
+     - Datasheet and README: Q2 and DOUT2 come first in time.
+     - the model's q1 and q2, read; no new run

@@ -121,11 +121,13 @@ its scatter.
 dsadc_ctrl (rtl/dsadc_ctrl.sv) runs on CLK with an active-low reset. It
 samples Q1 and Q2 on the rising edge, half a period after the comparators'
 retiming latches change them, and puts out the corrected codes DOUT1 and DOUT2
-one clock later: each code's level (the number of ones, 0 to 6) selects an
-entry of the correction table. The table resets to the ideal levels, (2c - 6)
-x 2048 for level c, and a tester overwrites it over the register bus. A bus
-access takes one clock with BUS_SEL asserted. Writes take effect on the
-rising edge, and reads are combinational.
+one clock later. DOUT2 comes before DOUT1 in time, as Q2 before Q1. A
+decimation filter that takes them in the other order folds the quantisation
+noise near 20 MHz into the band. Each code's level (the number of ones, 0 to
+6) selects an entry of the correction table. The table resets to the ideal
+levels, (2c - 6) x 2048 for level c, and a tester overwrites it over the
+register bus. A bus access takes one clock with BUS_SEL asserted. Writes take
+effect on the rising edge, and reads are combinational.
 
 In test mode the input is shorted to VCMI and one unit is read against a
 reference unit. Each chop state holds both integrators at zero for two clocks

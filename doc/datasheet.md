@@ -27,7 +27,7 @@ with the input capacitors in one array.
 | TEST_SHORT | input | VDD logic | shorts the input to VCMI in test mode (from dsadc_ctrl) |
 | TEST_RESET | input | VDD logic | resets both integrators at the start of a chop state (from dsadc_ctrl) |
 | FORCE_EN[5:0], FORCE_VAL[5:0] | input | VDD logic | forces DAC units in test mode (from dsadc_ctrl) |
-| Q1[5:0], Q2[5:0] | output | VDD logic | thermometer codes of the two half-periods, both changing on the falling CLK edge |
+| Q1[5:0], Q2[5:0] | output | VDD logic | thermometer codes of the two half-periods, both changing on the falling CLK edge; Q2 is the half-period that ends on the rising edge and comes first in time, Q1 the one that ends on the falling edge |
 
 The control block dsadc_ctrl is clocked by CLK with an active-low reset and
 samples Q1 and Q2 on the rising edge. Its register bus and its corrected
@@ -134,11 +134,13 @@ switches in rows beside it.
 
 ## Control and correction
 
-dsadc_ctrl samples Q1 and Q2 on the rising CLK edge and puts out the
-corrected codes one clock later. The number of ones in each code (0 to 6)
-selects an entry of the seven-entry table, which resets to the ideal levels
-(2c - 6) x 2048 for level c. A production tester fills the table from the
-test mode:
+dsadc_ctrl samples Q1 and Q2 on the rising CLK edge and puts out the corrected
+codes DOUT1 and DOUT2 one clock later. DOUT2 comes before DOUT1 in time, as Q2
+before Q1. A decimation filter that takes them in the other order folds the
+quantisation noise near 20 MHz into the band. The number of ones in each code
+(0 to 6) selects an entry of the seven-entry table, which resets to the ideal
+levels (2c - 6) x 2048 for level c. A production tester fills the table from
+the test mode:
 
 1. Write CTRL with TEST_MODE and HOLD set. The input is shorted to VCMI.
 2. Write CMD bit 1 to start a sweep, and poll STATUS until DONE is set
