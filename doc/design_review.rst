@@ -339,7 +339,8 @@ CI on a clean clone on eight cores and pinned to two, and ran the whole
 modulator at slow and fast with OUT2, X1 and the comparators' inputs saved.
 Its findings on OUT2's common mode, the OTAs' gain at the loop's swing, the
 model's missing terms, the split mode and the second channel (R4-1, R4-2 and
-R4-6 to R4-13) are not built yet. The four below are.
+R4-6 to R4-13) are not built yet. R4-3 to R4-5 below are. R4-14, a gap in
+the documents found after the review, is mended in the documents alone.
 
 .. list-table::
    :header-rows: 1
